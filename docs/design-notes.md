@@ -559,6 +559,31 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
   chose it on accuracy alone, and it stays until a count over more runs says otherwise.
 - A stop in CI is a failed check unless its row is pending; every CI run is a further sample.
 
+### The stops at CLK edges: a skipped edge, a Newton run-away, a NaN that stays (traced, not cured)
+- Symptom: wake at slow, 1 ms ramp (signoff sim of benches/long.toml on 1c49e5c) stopped with "Timestep too small ...
+  timestep = 6.25e-19: trouble with ... xq1" at 4.3225 ms, a CLK rising edge; line at tt stops the same way at
+  2.1975 ms, deterministically (CI run of 1c49e5c and a scratch rerun of its deck).
+- What was run (scratch copies of the stopping decks, ngspice 45 as signoff calls it): `set ngdebug` printed "node clk
+  is nan" at every step after the failure; a scratch LD_PRELOAD wrapper around the kit's OSDI models' transient load
+  (a diagnostic only, never in the project) logged, for each Newton iteration, the time, the step's integration
+  coefficient and the largest node voltage. On the line deck: the step accepted at the rising edge's start (2.1975 ms)
+  was followed by one of 50 ns straight to the fall's start, the 5 ns edge skipped: the whole 1.2 V swing of CLK in one
+  step. The iteration then ran the stack nodes (OTA input pair, the start-up's PMOS chain) to kilovolts and on to
+  1e80 V and NaN within its 100 iterations (the kit's PSP and rppd models are compiled Verilog-A without voltage
+  limiting). The NaN stays in the solution vector that the OSDI models read at the next try (ngspice's OSDI load takes
+  its previous solution, not a prediction from the accepted state), so every smaller step fails too, down to ngspice's
+  floor (1e-11 x TMAX = 5e-18 s, then 6.25e-19 s and the stop). The device named ("xq1") is only the first that fails
+  its own convergence test on NaN.
+- Skipped edges are not rare stops only: the time points of a wake run at tt that ran through (signoff sim of 1c49e5c)
+  have no point inside 3 of 989 rising edges; those steps happened to converge.
+- Tried (scratch, one run each, chaotic so a pass proves little): the CLK source as an XSPICE d_source and dac_bridge
+  (same waveform within 0.3 pV): the line deck ran past its stop, but the wake deck at slow then stopped at 0.9275 ms the
+  same way (the step after the rise's start again 50 ns); a pwl clock with an extra corner 50 ns before each rise: the
+  line deck ran past, the wake deck stopped at 1.0097 ms (the pwl's repeat gave the high level at a pattern boundary);
+  selft=1 on the core's HBTs and rshunt=1e12: both stopped earlier (2.02 and 2.41 ms). All taken back.
+- Open (R14): a clock stimulus whose edges the step control cannot skip, or a circuit whose Newton iteration survives a
+  whole CLK swing in one step. Until then a stop stays possible in any whole-macro run; every CI run is a sample.
+
 ### The extracted core in the whole-circuit benches stopped ngspice at slow
 - Symptom: with the core's layout key in signoff/meitra.toml (its extraction in place of cells/core.spice), steady ran
   through at tt (502.20 mV against 502.27 mV on the schematic core; signoff sim of a copy of commit 170fa74) but the CI
