@@ -82,14 +82,14 @@ docs/records/%.txt: benches/records/%.sp scripts/record_table.sh
 PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
-core-layout: build/gds/core.gds build/lvs/core.spice
+core-layout: build/gds/core.gds build/lvs/core.spice build/extracted/core.spice
 
 build/gds/core.gds: scripts/draw_core.py
 	$(PYTHON_EXE) scripts/draw_core.py $@
 
 # The layout's picture (committed): KLayout's own rendering of the GDS.
 docs/core_layout.png: build/gds/core.gds scripts/plot_core_layout.py
-	$(PYTHON_EXE) scripts/plot_core_layout.py $< $@ "MEITRA core, drawn: scripts/draw_core.py (make core-layout), 93.2 x 45.9 um; DRC and LVS clean in signoff run signoff/core.toml"
+	$(PYTHON_EXE) scripts/plot_core_layout.py $< $@ "MEITRA core, drawn: scripts/draw_core.py (make core-layout), 93.2 x 48.3 um; DRC and LVS clean in signoff run signoff/core.toml; layout, not a simulation"
 
 # Two kit rules that the kit's KLayout deck does not run (LU.b, wide-line space), on the drawn core, by the project's
 # own klayout.db script (not a signoff row: a signoff bench reads the simulated netlist, and this one reads the GDS).
@@ -104,6 +104,16 @@ docs/records/core_rules.txt: build/gds/core.gds scripts/check_core_rules.py
 build/lvs/core.spice: cells/core.spice
 	mkdir -p build/lvs
 	grep -v '^XW' $< > $@
+
+# The core's extraction that the whole-circuit benches simulate (signoff/meitra.toml's [[cell]] key `extracted`):
+# signoff's own (Magic, capacitance only, from signoff/core.toml, which judges that one as it is) with selft=0 on each
+# npn13G2, as cells/core.spice has it. A drawn device carries no model switch,
+# and with self-heating on (the kit's default) the loop's operating point at fast failed ("The temperature limiting
+# function received NaN") and the HBTs' thermal nodes join every Newton solve (design notes).
+build/extracted/core.spice: build/gds/core.gds build/lvs/core.spice signoff/core.toml
+	$(SIGNOFF) extract signoff/core.toml core --to build/magic
+	mkdir -p build/extracted
+	sed '/ npn13g2 /s/$$/ selft=0/' build/magic/core.spice > $@
 
 clean:
 	rm -rf build

@@ -8,7 +8,8 @@ MEITRA core_dc: the core alone at DC, its output mirror ratio and the npn array'
 *   core_dc.ib_na, the MB current, for the record.
 * How: VGP held at VDD - 0.36 V (about 7 nA a unit at tt, the mirror's point in the macro); E2 at ground through
 * the 0 V source VE2, whose current is all of MB's (Q2's collectors and bases are B); VH driven from V(B) through
-* VVH. The OTA's pair is biased by a 1 nA tail sink with its drains at 0.6 V, as in the loop; it carries no figure.
+* VVH. The OTA's pair is biased by a 1 nA tail sink with its drains at 0.6 V, as in the loop; the bias copy's drain NB
+* is held at 0.25 V, about the OTA's NMOS diode; neither carries a figure.
 .param vdd=1.2
 VDD vdd 0 {vdd}
 VGP vgp 0 {vdd - 0.36}
@@ -18,7 +19,8 @@ VVH vhs vh 0
 VD1 d1 0 0.6
 VD2 d2 0 0.6
 ITAIL tail 0 1n
-XDUT vdd 0 vgp a b e2 vh d1 d2 tail core
+VNB nb 0 0.25
+XDUT vdd 0 vgp a b e2 vh d1 d2 tail nb core
 * VT at the simulated temperature (ngspice's temper, in C).
 BVT vt 0 V = 8.617333e-5 * (temper + 273.15)
 .op

@@ -3,7 +3,7 @@ MEITRA loop: phase margin of the OTA loop by .ac
 * loop's crossings of |T| = 1, and loop.ugf_hz and loop.dc_gain_db.
 * How: the loop is broken at the OTA's output (node vo: the second stage's drain, its sink and C_M) by Middlebrook's double injection:
 * a 0 V source Vi from vgp to vo and a current source Ii into vo. Everything that VGP feeds is on the far side of
-* the break, the OTA's own bias copy (its pin VGPB) included, so no loop closes around the injection. Run 1 injects voltage (T_v = -v(vo)/v(vgp)),
+* the break, the OTA's bias copy (in the core, on the core's VGP) included, so no loop closes around the injection. Run 1 injects voltage (T_v = -v(vo)/v(vgp)),
 * run 2 current (i_y = -i(Vi) into the vgp side, T_i = (1 - i_y)/i_y); T = (T_v*T_i - 1)/(T_v + T_i + 2), the
 * return ratio with both sides' loading kept. The formula was checked against an exactly solvable loop
 * (tests/cases/loop_toy.sp, tests/test_loop_toy.py).
@@ -24,8 +24,10 @@ MEITRA loop: phase margin of the OTA loop by .ac
 * < 10 mV): a run of the loop on another solution is no figure.
 * Convergence: the loop's DC gain is 80 to 90 dB, so the solver needs a guess near the solution: the nodesets below
 * are the converged operating point of each corner (keyed on vdd: 1.08 slow, 1.2 tt, 1.32 fast), stack nodes relative to
-* VDD. Without xota.nb and the start-up's nodes the slow corner's solve failed over to a transient operating point
-* (the kick still on; scratch runs).
+* VDD. Without nb (the OTA's bias diode) and the start-up's nodes the slow corner's solve failed over to a transient
+* operating point (the kick still on; scratch runs). The core is its extraction under signoff (signoff/meitra.toml):
+* its nets carry the schematic's names where the match is unique (xcore.nbi, the bias copy's stack node); the mirror
+* units' other stack nodes are interchangeable, get names of the extraction's own, and take no nodeset.
 * VREF is loaded by 2 pF and 10 pA.
 .include ../cells/net_ctat.spice
 .include ../cells/net_ptat.spice
@@ -63,8 +65,8 @@ VSCK sck0 0 0
 RSCK sck0 sck 10k
 VSCKB sckb0 0 {vdd}
 RSCKB sckb0 sckb 10k
-XCORE vdd 0 vgp a b e2 vh d1 x tail core
-XOTA vdd 0 vo vgp d1 x tail ckd ckdb ota mavg={mavgr}
+XCORE vdd 0 vgp a b e2 vh d1 x tail nb core
+XOTA vdd 0 vo nb d1 x tail ckd ckdb ota mavg={mavgr}
 Vi vgp vo dc 0 ac 1
 Ii 0 vo dc 0 ac 0
 XCT b ckd ckdb 0 net_ctat mavg={mavgc}
@@ -83,8 +85,8 @@ XG580 g580 ckd ckdb 0 dcr_unit mavg=1
 .nodeset v(vgp)={pick(0.656, 0.837, 1.034)} v(vo)={pick(0.656, 0.837, 1.034)} v(x)={pick(0.706, 0.877, 1.066)}
 + v(a)={pick(0.632, 0.581, 0.502)} v(b)={pick(0.634, 0.582, 0.503)} v(e2)={pick(0.069, 0.073, 0.080)}
 + v(vh)={pick(0.505, 0.50, 0.49)} v(vref)={pick(0.505, 0.50, 0.49)} v(d1)={pick(0.742, 0.926, 1.128)}
-+ v(tail)={pick(0.493, 0.525, 0.533)} v(xota.nb)={pick(0.364, 0.237, 0.101)} v(xota.s1)={pick(0.445, 0.650, 0.882)}
-+ v(xota.s)={pick(0.258, 0.406, 0.609)} v(xota.ncm)={pick(0.706, 0.877, 1.066)} v(xota.nb0)={vdd-0.025}
++ v(tail)={pick(0.493, 0.525, 0.533)} v(nb)={pick(0.364, 0.237, 0.101)} v(xota.s1)={pick(0.445, 0.650, 0.882)}
++ v(xota.s)={pick(0.258, 0.406, 0.609)} v(xota.ncm)={pick(0.706, 0.877, 1.066)} v(xcore.nbi)={vdd-0.025}
 + v(xota.nl1)={vdd-0.1} v(xota.nl2)={vdd-0.1} v(xota.nl1a)={vdd-0.02} v(xota.nl2a)={vdd-0.02}
 + v(xota.ncs1a)={vdd-0.02} v(xota.ncs1b)={vdd-0.04} v(xota.ncs2a)={vdd-0.02} v(xota.ncs2b)={vdd-0.04}
 + v(xsu.xs)={vdd} v(xsu.ns)={vdd-0.003} v(xsu.sb)=0 v(xsu.kickb)={vdd} v(core_ok)={vdd} v(xsu.kn)={vdd-0.14}
@@ -116,7 +118,7 @@ if v(core_ok) > vdd/2
   end
 end
 print op_ok
-print v(d1) v(x) v(xota.nb) v(tail) v(xsu.xs) v(xsu.kickb)
+print v(d1) v(x) v(nb) v(tail) v(xsu.xs) v(xsu.kickb)
 ac dec 20 1m 10meg
 let tv = -v(vo)/v(vgp)
 set tvplot = $curplot

@@ -8,8 +8,9 @@
 *   M1/M2, the OTA's NMOS input pair (gates A and B), sit here so that they are drawn with the core; M2's drain D2 is
 *   the first stage's output X.
 * Node A has Q1 alone: the only false state is zero current, which the start-up circuit leaves (R6).
-* Ports: VDD VSS VGP (mirror gates) A B E2 VH (output branch) D1 D2 (pair drains; D2 is the OTA's node X) TAIL.
-.subckt core VDD VSS VGP A B E2 VH D1 D2 TAIL
+* Ports: VDD VSS VGP (mirror gates) A B E2 VH (output branch) D1 D2 (pair drains; D2 is the OTA's node X) TAIL
+* NB (the bias copy's drain, into the OTA's NMOS diode).
+.subckt core VDD VSS VGP A B E2 VH D1 D2 TAIL NB
 * --- npn13G2 array. Nx=1 emitters (Is ~1.2e-17 A): VBE ~0.58 V at 36 nA, 27 C (benches/records/vbe.sp).
 * selft=0 on each: self-heating at tens of nA is negligible, and the kit's thermal node stalls at such currents.
 XQ1 A A VSS VSS npn13G2 Nx=1 selft=0
@@ -50,6 +51,9 @@ XMO1a nO1 VGP VDD VDD sg13_lv_pmos w=1u l=10u ad=0.36p as=0.36p pd=2.72u ps=2.72
 XMO1b VH VGP nO1 VDD sg13_lv_pmos w=1u l=10u ad=0.36p as=0.36p pd=2.72u ps=2.72u
 XMO2a nO2 VGP VDD VDD sg13_lv_pmos w=1u l=10u ad=0.36p as=0.36p pd=2.72u ps=2.72u
 XMO2b VH VGP nO2 VDD sg13_lv_pmos w=1u l=10u ad=0.36p as=0.36p pd=2.72u ps=2.72u
+* MBI: the OTA's bias copy, one unit into NB (~7 nA at tt into seven minimum NMOS diodes, cells/ota.spice).
+XMBIa nBI VGP VDD VDD sg13_lv_pmos w=1u l=10u ad=0.36p as=0.36p pd=2.72u ps=2.72u
+XMBIb NB VGP nBI VDD sg13_lv_pmos w=1u l=10u ad=0.36p as=0.36p pd=2.72u ps=2.72u
 * --- OTA input pair: each device a self-cascode composite, W 10 L 10 at the tail (100 um^2: it sets gm and the
 * offset) under W 10 L 0.3 at the drain (33x the W/L, holds the lower device's V_DS near 0.1 V for output
 * resistance); ~0.5 nA each (1 nA tail), weak inversion: gm ~15 nS, which keeps the loop's f_u below 1 kHz.
@@ -60,7 +64,8 @@ XM1b nP1 A TAIL VSS sg13_lv_nmos w=10u l=10u ad=3.6p as=3.6p pd=20.72u ps=20.72u
 XM2a D2 B nP2 VSS sg13_lv_nmos w=10u l=0.3u ad=3.6p as=3.6p pd=20.72u ps=20.72u
 XM2b nP2 B TAIL VSS sg13_lv_nmos w=10u l=10u ad=3.6p as=3.6p pd=20.72u ps=20.72u
 * Estimated wire loads (schematic): 1 fF, the kit's cparasitic, on every internal node: two contacts and a few um
-* of Metal1 between devices drawn apart. Without them a stack or logic node held only its devices' own junction
+* of Metal1 between devices drawn apart. As drawn (scripts/draw_core.py), each mirror unit's stack node has a plate
+* to VDD, ~1.8 fF of its ~4.3 fF in extraction; the whole-circuit benches simulate that extraction instead. Without them a stack or logic node held only its devices' own junction
 * and overlap charge, and ngspice's Newton iteration failed there at clock edges at every step size ('Timestep too
 * small'; design notes, review R14).
 XWnA1 nA1 VSS cparasitic c=1f
@@ -75,6 +80,7 @@ XWnB4 nB4 VSS cparasitic c=1f
 XWnB5 nB5 VSS cparasitic c=1f
 XWnO1 nO1 VSS cparasitic c=1f
 XWnO2 nO2 VSS cparasitic c=1f
+XWnBI nBI VSS cparasitic c=1f
 XWnP1 nP1 VSS cparasitic c=1f
 XWnP2 nP2 VSS cparasitic c=1f
 .ends core

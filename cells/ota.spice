@@ -28,16 +28,14 @@
 *   the start-up's current sense uses a copy of MCS as its reference (cells/startup.spice).
 * - During the start-up kick (X joined to VGP) MC is a diode in series with R_I and the unit, and MCS a diode against
 *   it: VGP settles at VDD - VSG_MCS(~14 nA) and the core near its nominal current (see MCS below).
-* Bias: one mirror unit on VGPB (tied to VGP in the top) copies I/5 (~7 nA) into an NMOS diode of seven minimum-L
-* devices (the kit's NMOS threshold is highest at minimum L); the tail is one such device, ~1 nA, so the first stage runs
-* only while the core does. At zero current the start-up circuit joins X to VGP (cells/startup.spice).
+* Bias: the core's bias copy (MBI, one mirror unit on VGP, drawn in the core's mirror column: cells/core.spice) sends
+* I/5 (~7 nA) into NB, an NMOS diode of seven minimum-L devices (the kit's NMOS threshold is highest at minimum L); the
+* tail is one such device, ~1 nA, so the first stage runs only while the core does. At zero current the start-up
+* circuit joins X to VGP (cells/startup.spice).
 * mavg: see dcr_unit (the loop bench's averaged networks).
-* Ports: VDD VSS VGP (output) VGPB (the bias copy's gate; a pin of its own so that the loop bench can break every path
-* at the OTA's output) D1 X TAIL CKD CKD_B.
-.subckt ota VDD VSS VGP VGPB D1 X TAIL CKD CKD_B mavg=1
-* Bias copy: the core's mirror unit (two stacked W 1 L 10).
-XMB0a nb0 VGPB VDD VDD sg13_lv_pmos w=1u l=10u ad=0.36p as=0.36p pd=2.72u ps=2.72u
-XMB0b NB VGPB nb0 VDD sg13_lv_pmos w=1u l=10u ad=0.36p as=0.36p pd=2.72u ps=2.72u
+* Ports: VDD VSS VGP (output) NB (the bias diode, fed by the core's bias copy; its gate is the core's VGP, so the loop
+* bench's break at the OTA's output cuts that path too) D1 X TAIL CKD CKD_B.
+.subckt ota VDD VSS VGP NB D1 X TAIL CKD CKD_B mavg=1
 * NMOS diode: seven W 0.15 L 0.13 devices (V_GS ~0.24 V at 7 nA, tt); the tail is one more: 1/7, ~1 nA.
 XMNB1 NB NB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.054p as=0.054p pd=1.02u ps=1.02u
 XMNB2 NB NB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.054p as=0.054p pd=1.02u ps=1.02u
@@ -91,7 +89,6 @@ XRZ ncm X VSS rhigh w=0.5u l=1840u
 * of Metal1 between devices drawn apart. Without them a stack or logic node held only its devices' own junction
 * and overlap charge, and ngspice's Newton iteration failed there at clock edges at every step size ('Timestep too
 * small'; design notes, review R14).
-XWnb0 nb0 VSS cparasitic c=1f
 XWNB NB VSS cparasitic c=1f
 XWnl1a nl1a VSS cparasitic c=1f
 XWnl1 nl1 VSS cparasitic c=1f

@@ -6,16 +6,18 @@
 # Floorplan, left to right, each in its own substrate-tap compartment (ptap strips, all VSS):
 #   npn:  3x3 npn13G2 at a 10 um pitch, Q1 in the middle, Q2a..h around it (common centroid). Each device's
 #         collector and base bars are joined by a Metal1 strap on its left (a diode); emitters on Metal2 rows.
-#   pmos: one column of mirror units in one NWell (n-taps on three sides), order D A B A B O A B O B A B A D (A = MA, B = MB, O = MOUT,
-#         D = dummy, all terminals on VDD): centroids A 6.4, B 6.6, O 6.5 unit pitches. Each unit is two stacked
-#         W 1 L 10 devices side by side; VDD on an n-tap rail at the left, outputs on Metal2 lines at the right.
+#   pmos: one column of the mirror units on VGP in one NWell (n-taps on three sides), order D A B A B B O I O A A B A B D
+#         (A = MA, B = MB, O = MOUT, I = the OTA's bias copy, D = dummy, all terminals on VDD): A, B, O and I share
+#         one centroid (7 unit pitches), and A and B also their second moment. Each unit is two stacked W 1 L 10
+#         devices side by side; VDD on an n-tap rail at the left, outputs on Metal2 lines at the right. Each unit's
+#         stack node has a Metal2 plate over its second device under a Metal3 sheet on VDD (~1.8 fF, below).
 #   nmos: the OTA input pair, each side split into two halves (W 5) and placed D X1 X2 X2 X1 D (common centroid,
 #         D a dummy half with every terminal on VSS);
 #         each half is the L 10 device (TAIL side) beside the L 0.3 device (drain side); the halves' middle
 #         nodes nP1 and nP2 are joined on Metal2.
 # Below: the VSS tap strip (the compartments' common bottom side) and the A and B buses on Metal1.
-# Drawn is what cells/core.spice holds. The OTA's bias copy (XMB0a/b, one mirror unit on VGPB) and its load and
-# output devices are in cells/ota.spice and are not drawn here.
+# Drawn is what cells/core.spice holds: the OTA's bias copy (one mirror unit, drain NB) is drawn in the mirror column,
+# the OTA's own NMOS diode, load and output devices are in cells/ota.spice and are not drawn here.
 import os
 import sys
 
@@ -34,7 +36,7 @@ top = ly.create_cell("core")
 L = {n: ly.layer(a, b) for n, (a, b) in {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "M1": (8, 0), "M1pin": (8, 2), "M1lbl": (8, 25), "Via1": (19, 0),
-    "M2": (10, 0), "M2pin": (10, 2), "M2lbl": (10, 25)}.items()}
+    "M2": (10, 0), "M2pin": (10, 2), "M2lbl": (10, 25), "Via2": (29, 0), "M3": (30, 0)}.items()}
 
 
 def box(layer, x1, y1, x2, y2):
@@ -54,6 +56,13 @@ def via1(x, y):
     box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     box("M1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     box("M2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def via2(x, y):
+    # Via1 and Via2 stacked (0.19 um each, 0.1 um of metal around): Metal1 up to Metal3.
+    via1(x, y)
+    box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("M3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def tap(x1, y1, x2, y2, p=True):
@@ -97,7 +106,7 @@ def label(layer, text, x, y):
 
 # ---------------------------------------------------------------- geometry of the whole
 XL, XR = -8.0, 85.0          # outer tap strips' outer edges
-YB, YT = -9.0, 34.0          # VSS strip bottom, top strip top
+YB, YT = -9.0, 36.4          # VSS strip bottom, top strip top
 Y_VSS = (-9.0, -7.0)         # VSS tap strip (bottom side of every compartment)
 Y_A, Y_B = -10.3, -11.5      # A and B buses (Metal1, 0.6 um)
 X0 = 35.0                    # pmos column origin
@@ -106,9 +115,9 @@ W = 0.4                      # signal line width
 
 # tap strips: bottom (VSS), top, and the verticals that make three compartments
 tap(XL, Y_VSS[0], XR, Y_VSS[1])
-tap(XL, 33.0, XR, YT)
+tap(XL, YT - 1.0, XR, YT)
 for xs in (XL, 29.0, X0 + 26.0, XR - 1.0):
-    tap(xs, Y_VSS[1], xs + 1.0, 33.0)
+    tap(xs, Y_VSS[1], xs + 1.0, YT - 1.0)
 label("M1", "VSS", 0.0, -8.0)
 hline("M1", 4.3, X1 + 7.7, Y_B, 0.6)
 hline("M1", 27.8, X1 + 6.7, Y_A, 0.6)
@@ -167,8 +176,15 @@ via1(28.0, Y_A)
 PITCH = 2.4
 Y0 = -4.0
 XB = 11.6                                  # second device of a unit
-ORDER = "DABABOABOBABAD"
-XOUT = {"A": X0 + 23.0, "B": X0 + 23.8, "O": X0 + 24.6}
+ORDER = "DABABBOIOAABABD"
+XOUT = {"A": X0 + 23.0, "B": X0 + 23.8, "O": X0 + 24.6, "I": X0 + 25.4}
+# Stack-node plates (Metal2, one a unit) and the VDD sheet over them (Metal3): each unit's middle node gets ~1.6 fF of
+# plate (67 aF/um^2 Metal2 to Metal3, 10.96 x 2.1 um) and ~0.3 fF of fringe to VDD. The reason: a stack node that holds
+# only its devices' junction and overlap charge and a few tenths of a fF of wiring is where ngspice's Newton iteration
+# failed at clock edges (design notes, R14 and the extracted core at slow); to VDD because the node sits ~20 mV below
+# VDD and follows it, so a supply step moves plate and node together. Over the second device only: the first one has
+# the VGP line (Metal2) above its gate contact, and the plate must stay off the drain's Metal1 (x >= X0 + 22.05).
+PLATE = (X0 + 10.94, X0 + 21.9, -0.2, 1.25)   # x1, x2, y1 and y2 from the unit's origin
 n_units = len(ORDER)
 # VDD: n-tap rail on the left and n-tap strips below and above the column, so that every P+ part lies within
 # 20 um of a well tie (LU.a; a rail on the left alone leaves the far drains 25 um away).
@@ -189,6 +205,8 @@ for i, kind in enumerate(ORDER):
         continue
     hline("M1", X0 - 1.6, X0 + 0.23, y + 0.5, W)                 # source to VDD
     box("M1", X0 + 10.45, y, X0 + XB + 0.23, y + 1.0)            # stack middle node
+    via1(X0 + 11.14, y + 0.5)                                     # ... up to its plate
+    box("M2", PLATE[0], y + PLATE[2], PLATE[1], y + PLATE[3])
     box("M1", X0 + 5.14, y + 1.33, X0 + XB + 5.54, y + 1.63)     # gates
     via1(X0 + 5.34, y + 1.48)                                     # VGP
     hline("M1", X0 + XB + 10.45, XOUT[kind] + 0.2, y + 0.5, W)   # drain to its output line
@@ -196,8 +214,15 @@ for i, kind in enumerate(ORDER):
 ylo, yhi = Y0 + PITCH + 1.48, Y0 + (n_units - 2) * PITCH + 1.48
 vline("M2", X0 + 5.34, ylo - 0.2, yhi + 0.2, W)
 label("M2", "VGP", X0 + 5.34, ylo + 2.0)
-vline("M2", XOUT["O"], Y0 + PITCH + 0.3, Y0 + (n_units - 2) * PITCH + 0.7, W)
-label("M2", "VH", XOUT["O"], Y0 + 6 * PITCH + 0.5)
+iO = [i for i, k in enumerate(ORDER) if k == "O"]
+vline("M2", XOUT["O"], Y0 + iO[0] * PITCH + 0.3, Y0 + iO[-1] * PITCH + 0.7, W)
+label("M2", "VH", XOUT["O"], Y0 + iO[0] * PITCH + 0.5)
+label("M2", "NB", XOUT["I"], Y0 + ORDER.index("I") * PITCH + 0.5)
+# The VDD sheet (Metal3) over every unit's second device, tied down to the n-tap strips below and above the column.
+box("M3", X0 + 10.7, Y0 - 1.6, X0 + 22.1, yt + 1.0)
+for xv in (X0 + 12.0, X0 + 16.5, X0 + 21.0):
+    via2(xv, Y0 - 1.1)
+    via2(xv, yt + 0.5)
 vline("M2", XOUT["A"], Y_A - 0.3, Y0 + (n_units - 2) * PITCH + 0.7, W)
 via1(XOUT["A"], Y_A)
 vline("M2", XOUT["B"], Y_B - 0.3, Y0 + (n_units - 2) * PITCH + 0.7, W)

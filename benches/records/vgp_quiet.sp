@@ -42,8 +42,8 @@ VT4 t40 0 pwl(0 0 {tramp} {vdd})
 RT4 t40 t4 10k
 VT0 t00 0 0
 RT0 t00 t0 10k
-XCORE vdd 0 vgp a b e2 vh d1 x tail core
-XOTA vdd 0 vgp vgp d1 x tail ckd ckdb ota
+XCORE vdd 0 vgp a b e2 vh d1 x tail nb core
+XOTA vdd 0 vgp nb d1 x tail ckd ckdb ota
 XCT b ckd ckdb 0 net_ctat
 XPT e2 ckd ckdb 0 net_ptat
 XREF vh vref vgp boost ckd ckdb ckx ckxb t4 t0 t0 t0 t0 vdd 0 net_ref

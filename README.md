@@ -8,11 +8,11 @@ every network shares one clock phase, so V_ref depends on resistor ratios and th
 The requirements are in the specification (`../shared/specification.md`, rows in
 `signoff/meitra.limits.toml`); this is step 2 of 3 under way: the first cut with the review's repairs so far (a quiet
 VGP, the stops cured by estimated wire loads, a clock driver of two stages, the fast start, the tolerances from a
-recorded comparison) and the core drawn (first cut).
+recorded comparison) and the core drawn, its extraction in the whole-circuit benches.
 
 ```
  VDD ──┬────────────┬─────────────────────┬───────────────────────────┐
-       │ core: PMOS mirror units on VGP (MA, MB x5, MOUT x2), NMOS pair │
+       │ core: PMOS mirror units on VGP (MA, MB x5, MOUT x2, bias), pair│
  startup ─(X to VGP while CORE_OK is low)─► ota: 5T stage -> X -> PMOS CS -> VGP (Miller C_M, R_Z)
  CORE_OK ◄─ current sense (core vs OTA copy)│ MA          │ MB               │ MOUT (m = 2/5)
                      A ▼                B ▼                            VH ▼
@@ -23,14 +23,14 @@ recorded comparison) and the core drawn (first cut).
 ```
 
 Blocks, one file each in `cells/`: `core` (npn13G2 1:8 array, PMOS mirror units, the OTA's input
-pair; drawn by `scripts/draw_core.py`), `ota`, `dcr_unit` (one duty-cycled unit), `net_ctat`, `net_ptat`,
+pair, the OTA's bias copy; drawn by `scripts/draw_core.py`), `ota`, `dcr_unit` (one duty-cycled unit), `net_ctat`, `net_ptat`,
 `net_ref`, `trim_ladder`, `startup`, `clkdrv`, `seq` (generated from `rtl/seq.sv` by
 `scripts/gen_seq.py`), and `meitra` (the top). Each device carries the reason for its size.
 
 ## Results
 
-All figures are **schematic** simulations with the kit's models (the drawn core is judged on its own, below), from the
-CI run of commit 05f0ff0 (`.ci/run` on a clean clone: `signoff run signoff/meitra.toml`, whose tables are written to
+All figures in this table are **schematic** simulations with the kit's models (the schematic core; the extracted core's
+figures follow the table), from the CI run of commit 05f0ff0 (`.ci/run` on a clean clone: `signoff run signoff/meitra.toml`, whose tables are written to
 `build/signoff/meitra/spec/`) unless the row names another run. The whole-circuit benches run the sequencer as its RTL in
 Icarus (see `benches/seq_cosim.inc` and `signoff/pending`); every other block is transistor level.
 
@@ -54,12 +54,22 @@ source-driven clocks, docs/records/wake_analog.txt), not the whole-macro wake be
 The supply current leaves out the sequencer's own current, since its RTL stands in for it: the standard-cell
 sequencer's leakage after READY, simulated on its own, is 9.2 nA at tt (docs/design-notes.md).
 
-The core is drawn (first cut, `docs/core_layout.png`): `make core-layout` builds build/gds/core.gds from
-`scripts/draw_core.py` on the kit's PCells, and `signoff run signoff/core.toml` (kind analog) passes DRC, LVS,
-extraction (capacitance) and one row on the core alone (the output mirror's 2/5 on the extracted netlist) and catches
-its planted layout fault; 93.2 x 45.9 um. `make core-rules` checks LU.b and the wide-line space, which the kit's deck
-does not run. The whole-circuit rows above are on the schematic core: with the extraction in their place, steady
-stopped at slow (design notes).
+The core is drawn (`docs/core_layout.png`): `make core-layout` builds build/gds/core.gds from
+`scripts/draw_core.py` on the kit's PCells (the npn array, the PMOS mirror column with the OTA's bias copy and a drawn
+plate to VDD on each unit's stack node, the OTA's input pair), and `signoff run signoff/core.toml` (kind analog) passes
+DRC, LVS, extraction (capacitance) and one row on the core alone (the output mirror's 2/5 on the extracted netlist) and
+catches its planted layout fault; 93.2 x 48.3 um. `make core-rules` checks LU.b and the wide-line space, which the kit's
+deck does not run. The whole-circuit benches now simulate the core's **extraction** (signoff/meitra.toml's [[cell]]
+core: build/extracted/core.spice, Magic's netlist with selft=0 on the HBTs as in the schematic), the other blocks
+schematic. Single runs by `signoff sim` of this tree (not yet a CI run; design notes):
+
+| Bench, extracted core | tt | slow | fast | schematic core (CI of 05f0ff0) |
+|---|---|---|---|---|
+| loop: phase margin (op_ok) | 76.34 deg (1) | 77.36 deg (1) | 72.68 deg (1) | 76.3 / 77.3 / 72.6 deg |
+| steady: V_ref | 502.20 mV | 520.77 mV | 500.00 mV | 502.27 / 520.59 / 500.07 mV |
+| steady: ripple | 0.79 mV | 0.46 mV | 1.55 mV | 0.79 / 0.45 / 1.55 mV |
+| steady: supply current | 169.45 nA | 147.82 nA | 227.15 nA | 169.5 / 147.8 / 227.2 nA |
+| steady: VGP ripple, points a period | 0.27 mV, 133 | 0.10 mV, 127 | 0.75 mV, 131 | |
 
 Open rows and parts not built yet are listed, with their reasons, in `signoff/pending`;
 `docs/design-notes.md` records each design failure (symptom, cause, fix) and

@@ -523,7 +523,8 @@ picture is `docs/core_layout.png`. 93.2 x 45.9 um (4278 um^2 in LVS), three subs
 - Input pair: each side's two devices split into W 5 halves, the halves placed D X1 X2 X2 X1 D (D a dummy half,
   every terminal on VSS); the L 10 device at the TAIL side beside the L 0.3 device at the drain side; the halves'
   middle nodes joined on Metal2 (nP1, nP2).
-- Not drawn: the OTA's bias copy (one mirror unit on VGPB in cells/ota.spice).
+- Not drawn: the OTA's bias copy (one mirror unit on VGPB in cells/ota.spice); drawn since, in the column (below, "The
+  extracted core in the whole-circuit benches").
 
 Checks (`signoff run signoff/core.toml`, kind analog): DRC 0 errors in the kit's deck (one thread); LVS matches
 uniquely (40 devices, 24 nets, after the halves merge); extraction "c": 164 fF of wiring in all, A 22.9 fF and
@@ -570,6 +571,53 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
   slow run with the extraction and trtol 1, and the drawn stack nodes given their own capacitance (wider shared
   metal, or the two series devices of a unit drawn in one active area, gate beside gate, so that the shared
   diffusion and its contact add their own junction capacitance).
+- Since: a second cause found in the extraction itself, and both mended (next entry).
+
+### The extracted core in the whole-circuit benches (second cut of the drawing)
+- Symptom 1 (the stop above): the first cut's extraction gave each mirror unit's stack node 0.39 fF of wiring, the
+  schematic 1 fF (R14's cure).
+- Symptom 2: with the new drawing's extraction in signoff/meitra.toml, loop at fast found no operating point
+  ("Transient op failed, timestep too small", every node NaN; signoff sim, extracted), after ngspice's "The
+  temperature limiting function received NaN. Please check your power dissipation ... Rth!". tt and slow converged.
+- Cause of 2: the extraction carries no model switch: its npn13G2 instances came out as `npn13g2 nx=1`, so every HBT of
+  the extracted core ran with the kit's default selft=1 (a thermal node per device, rth ~11 kK/W, at nA), where
+  cells/core.spice sets selft=0 for that reason (the kit's thermal node stalls at such currents). The first cut's
+  extracted runs, the stop at slow on Q1 among them, all had it too. Which of the two caused that stop is not
+  separated: the steady run at slow with the plates below and selft=1 ran through (520.77 mV), as did the one with both.
+- Fix:
+  - build/extracted/core.spice (`make core-layout`): `signoff extract signoff/core.toml core`, then selft=0 appended
+    to each npn13g2 line; signoff/meitra.toml's [[cell]] core names it (`extracted`; `signoff help drawn`: a project's
+    own extraction must match the schematic and hold at least half of Magic's capacitance: it is Magic's netlist, one
+    instance parameter added). signoff/core.toml still judges Magic's netlist as it is (its core_dc
+    row is DC; the key there would make `signoff extract` refuse until the file exists).
+  - Stack-node plates (scripts/draw_core.py): each unit's middle node has a Metal2 plate over its second device
+    (10.96 x 1.45 um) under a Metal3 sheet on VDD, tied down to the n-tap strips. Extraction: 1.83 fF to VDD,
+    0.97 fF to VGP (the gate strap and poly below), 0.49 fF to each neighbour's plate, ~4.3 fF in all per node (first
+    cut 0.39 fF). To VDD because the node sits ~20 mV below VDD and follows it. A first try with 2.1 um tall plates
+    gave 2.1 fF to VDD but 1.7 fF to each neighbour (0.3 um gaps); the plates were cut to 1.45 um.
+  - The OTA's bias copy (a mirror unit, I/5 into the OTA's NMOS diode NB) moved from cells/ota.spice into the core and
+    its column: order D A B A B B O I O A A B A B D (I the bias copy at the middle), where A, B, O and I share one
+    centroid and A and B also their second moment (the first cut: centroids 6.4 / 6.6 / 6.5 of 14 places). The core
+    has a port NB, the OTA's VGPB pin became NB; the loop bench's break still cuts every path (the copy's gate is the
+    core's VGP, on the far side). 93.2 x 48.3 um (4502 um^2), LVS 43 devices and 26 nets, unique.
+  - The top's estimated wire loads (cells/meitra.spice) keep only what the extraction does not carry: A (wholly in the
+    core) none, B 10 fF, E2 20, VGP 30, VH 25 (were 20, 30, 30, 50, 30); the core's own share is extracted (A 40 fF,
+    B 53, E2 14, VGP 72, VH 2).
+  - loop's nodesets: the OTA's bias nodes are the top's nb and the core's xcore.nbi, a name the extraction keeps
+    (signoff names a net by the schematic where the match is unique; the other units' stack nodes are interchangeable
+    and get names of their own, so they take no nodeset).
+- Figures (signoff sim, extracted core with selft=0 and the plates, the other blocks schematic; tt / slow / fast):
+  - loop: op_ok 1 / 1 / 1, PM 76.34 / 77.36 / 72.68 deg at 943 / 802 / 1060 Hz, 83.7 / 81.0 / 80.1 dB, analog
+    current 144.0 / 124.8 / 191.6 nA (schematic core, CI run of 05f0ff0: 76.3 / 77.3 / 72.6 deg).
+  - steady: V_ref 502.20 / 520.77 / 500.00 mV, ripple 0.79 / 0.46 / 1.55 mV, idd 169.45 / 147.82 / 227.15 nA, VGP
+    0.27 / 0.10 / 0.75 mV pp, 133 / 127 / 131 points a period; all three ran through 2.7 ms with no stop
+    (schematic core, CI run of 05f0ff0: 502.27 / 520.59 / 500.07 mV, 0.79 / 0.45 / 1.55 mV, 169.5 / 147.8 / 227.2 nA).
+  - With the plates but selft=1 (the extraction as Magic gives it), steady at slow ran through too: 520.77 mV, 0.455
+    mV, 147.82 nA, equal to the selft=0 run within 0.01 mV (self-heating at nA is indeed negligible).
+  - The planted fault output_mirror_unit_missing now leaves the unit out of the schematic and the drawing alike (its
+    build remakes the GDS and the extraction): LVS matches, core_mirror reads -50.0 %, and steady at tt on the faulty
+    extraction gives 252.59 mV (vref_typ 485 to 515: caught; signoff sim of a patched copy).
+  - These are single runs: a stop is chaotic (R14), and every further run, in CI too, is a sample.
 
 ## What the rest of step 2 and step 3 will find hard
 
@@ -579,8 +627,8 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
   benches (or a shorter READY) the next.
 - The OTA's systematic offset (2 to 4 mV, ~3x in V_ref) and its change over temperature at slow (above).
 - line: the trim ladder on VH (R18) and the unit's fixed charge (R21) are each about the whole 1.2 mV.
-- The drawn core's extraction is in the whole-circuit benches; its stack nodes hold 0.39 fF, less than the 1 fF that
-  cured the stops: every CI run is a sample.
+- The drawn core's extraction is in the whole-circuit benches, with its stack nodes on drawn plates (~1.8 fF to VDD)
+  and selft=0 on its HBTs; one run a corner ran through: every CI run is a further sample.
 - The model (step 3) must carry the offset, the fixed charge and the boost hand-over; the logic's power-down (R17).
 
 ## What step 2 will find hard (written at the end of step 1)
