@@ -70,6 +70,11 @@ schematic. Single runs by `signoff sim` of this tree (not yet a CI run; design n
 | steady: ripple | 0.79 mV | 0.46 mV | 1.55 mV | 0.79 / 0.45 / 1.55 mV |
 | steady: supply current | 169.45 nA | 147.82 nA | 227.15 nA | 169.5 / 147.8 / 227.2 nA |
 | steady: VGP ripple, points a period | 0.27 mV, 133 | 0.10 mV, 127 | 0.75 mV, 131 | |
+| line (limit 1 %/V, pending) | 2.59 %/V | 4.62 %/V | 2.44 %/V | stopped / 4.37 / 2.42 %/V |
+| supply_step: ring count (limit 2) | 0 | no figure: stopped at 4.6425 ms (pending) | 1 | 0 / 0 / 1 |
+
+The stop is the R14 kind (a CLK edge, "Timestep too small", on a Q2 unit); a copy of the deck without xtrtol 7 ran
+through (design notes).
 
 Open rows and parts not built yet are listed, with their reasons, in `signoff/pending`;
 `docs/design-notes.md` records each design failure (symptom, cause, fix) and

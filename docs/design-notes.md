@@ -617,6 +617,21 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
   - The planted fault output_mirror_unit_missing now leaves the unit out of the schematic and the drawing alike (its
     build remakes the GDS and the extraction): LVS matches, core_mirror reads -50.0 %, and steady at tt on the faulty
     extraction gives 252.59 mV (vref_typ 485 to 515: caught; signoff sim of a patched copy).
+  - Further benches on the extracted core (signoff sim): line ran through 4.3 ms at every corner, 2.59 / 4.62 / 2.44
+    %/V at tt / slow / fast (the row is pending; schematic core in CI of 05f0ff0: a stop at tt, 4.37 and 2.42 %/V);
+    supply_step at tt and fast ran through, ring count 0 and 1 (limit 2; schematic 0 and 1).
+  - A stop: supply_step at slow on the extracted core stopped with "Timestep too small; time = 0.0046425, timestep =
+    6.25e-19: trouble with ... xdut.xcore.x42" (a Q2 unit of the extraction), a CLK rising edge 0.89 ms after the
+    supply's down step; the schematic core ran this bench through in the CI run of 05f0ff0 (ring count 0). A second run
+    stopped at the same time on the same device (deterministic). Recorded, not tuned away. A diagnostic copy of the same deck without `set xtrtol=7` (ngspice's trtol 1 for XSPICE decks; a
+    scratch copy, not a change) ran through at slow, ring count 0. With the entry "The stops after the cures", that
+    makes three stops with xtrtol 7 in ~23 whole-macro runs (11 of them here, the --schematic run below not counted)
+    and none with trtol 1 in ~16: still too few to choose a tolerance by, and a tolerance is not chosen by the stops
+    (R14). The supply_step row stands in signoff/pending while its slow run stops.
+  - A trap met on the way: `signoff sim --schematic` simulates the [[cell]]'s `schematic`, build/lvs/core.spice, the core
+    with no wire load at all (its XW* stripped for LVS). That view of this tree stopped supply_step at slow at
+    0.5475 ms on Q1, during the wake (a CLK rising edge): the R14 stops on nodes with no capacitance of their own, not
+    a figure of the design. The schematic view with its loads is cells/core.spice, which no signoff bench reads now.
   - These are single runs: a stop is chaotic (R14), and every further run, in CI too, is a sample.
 
 ## What the rest of step 2 and step 3 will find hard
