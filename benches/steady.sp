@@ -19,12 +19,15 @@ MEITRA steady: V_ref, ripple and supply current of the whole macro
 *   steady.vgp_ripple_mv  max - min of V(VGP), the mirrors' gate line, over the same 25 periods: an upper bound of its
 *                    peak-to-peak excursion within one period (design review R12; architecture: <= 2 mV);
 *   steady.points_per_period  accepted transient time points in those 25 periods / 25 (the simulation-cost record,
-*                    design review R14).
+*                    design review R14); points_rise, points_high, points_fall, points_low split them by phase after
+*                    CLK's rising edge: 0 to 10 ns, 10 to 50 ns, 50 to 100 ns (CLK's fall), 100 ns to 5 us.
 * The figures are computed by meitra.post (period mean by trapezoidal integration over each whole period).
-* Solver: signoff/meitra.toml's method=gear reltol=1e-4, TMAX 0.5 us, and `set xtrtol=7` before tran: with any XSPICE
-* element (the co-simulated sequencer) ngspice would lower trtol from 7 to 1 for the whole circuit. Record
-* docs/records/tolerance.txt (this bench at tt against reltol 1e-5, TMAX 0.1 us, trtol 1): V_ref -0.02 mV, ripple
-* -0.4 %, idd -0.07 %, at 175 instead of 321 points a period; TMAX 1 us, reltol 3e-4 and 1e-3 failed that comparison.
+* Solver: signoff/meitra.toml's method=gear reltol=1e-4, TMAX 0.5 us, and `set xtrtol=14` before tran (with any XSPICE
+* element, the co-simulated sequencer, ngspice would lower trtol to 1 for the whole circuit; xtrtol sets it). Record
+* docs/records/tolerance.txt (this bench at tt against reltol 1e-5, TMAX 0.1 us, trtol 1): V_ref +0.031 mV, ripple
+* +0.3 %, idd +0.04 %, at 110 points a period (xtrtol 7: -0.017 mV, 133 points); trap with xtrtol 14 failed that
+* comparison (+0.068 mV), as TMAX 1 us, reltol 3e-4 and 1e-3 did on earlier cells; trap with xtrtol 7 and 10 met it
+* but trap stopped supply_step at tt (design notes).
 .include ../cells/net_ctat.spice
 .include ../cells/net_ptat.spice
 .include ../cells/net_ref.spice
@@ -57,7 +60,7 @@ XRL3 rckx 0 cparasitic c=12f
 XRL4 rckxb 0 cparasitic c=9f
 XRL5 rckl 0 cparasitic c=20f
 .control
-set xtrtol=7
+set xtrtol=14
 save v(vref) i(vdd) i(vddk) v(en) v(ready) v(xdut.boost) v(xdut.core_ok) v(xdut.vh) v(xdut.vgp)
 tran 10n 2.7m 0 0.5u
 set wr_singlescale
@@ -68,6 +71,12 @@ meas tran vgp_lo min v(xdut.vgp) from=2.575m to=2.7m
 let vgp_ripple_mv = (vgp_hi - vgp_lo)*1000
 let in_window = (time ge 2.575m) * (time lt 2.7m)
 let points_per_period = mean(in_window)*length(in_window)/25
-print vgp_ripple_mv points_per_period
+* where those points sit, by phase after CLK's rising edge (2.5 us + k x 5 us; CLK falls from 50 to 55 ns)
+let phase = time - 2.5u - 5u*floor((time - 2.5u)/5u)
+let points_rise = mean(in_window*(phase lt 10n))*length(in_window)/25
+let points_high = mean(in_window*(phase ge 10n)*(phase lt 50n))*length(in_window)/25
+let points_fall = mean(in_window*(phase ge 50n)*(phase lt 100n))*length(in_window)/25
+let points_low = mean(in_window*(phase ge 100n))*length(in_window)/25
+print vgp_ripple_mv points_per_period points_rise points_high points_fall points_low
 wrdata steady_wake.dat v(vref) v(ready) v(xdut.boost) v(xdut.core_ok) v(xdut.vh) v(xdut.vgp)
 .endc

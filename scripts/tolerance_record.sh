@@ -25,6 +25,10 @@ xtrtol7|method=gear reltol=1e-4|0.5u|7
 xtrtol7_tmax1u|method=gear reltol=1e-4|1u|7
 reltol3e-4_xtrtol7|method=gear reltol=3e-4|0.5u|7
 reltol1e-3_xtrtol7|method=gear reltol=1e-3|0.5u|7
+xtrtol14|method=gear reltol=1e-4|0.5u|14
+trap_xtrtol7|method=trap reltol=1e-4|0.5u|7
+trap_xtrtol10|method=trap reltol=1e-4|0.5u|10
+trap_xtrtol14|method=trap reltol=1e-4|0.5u|14
 "
 names() { echo "$SETTINGS" | sed -n 's/^\([^|]*\)|.*/\1/p'; }
 field() { echo "$SETTINGS" | awk -F'|' -v n="$1" -v f="$2" '$1 == n {print $f}'; }
@@ -41,7 +45,9 @@ prepare() {   # writes build/tolerance/NAME.toml and build/tolerance/NAME.sp
       benches/steady.sp > "$out/$name.sp"
   if [ "$xt" != "-" ]; then sed -i "s|^tran |set xtrtol=$xt\ntran |" "$out/$name.sp"; fi
   grep -q "^tran .* 0 $tmax\$" "$out/$name.sp" || { echo "tolerance_record: tran line not replaced" >&2; return 2; }
+  # the steady bench's own minutes line gives way to this run's (a setting may run slower than the present one)
   sed -e "s|^options = .*|options = \"$opts\"|" \
+      -e '/^name = "steady"/,/^\[\[bench\]\]/{/^minutes = /d}' \
       -e "s|^deck = \"benches/steady.sp\"|deck = \"$out/$name.sp\"\nminutes = 150|" \
       signoff/meitra.toml > "$out/$name.toml"
 }
@@ -65,7 +71,8 @@ table() {
   echo "# whole macro with the co-simulated sequencer, one setting a run). Criterion against the tight run: V_ref within"
   echo "# 0.05 mV, ripple within 5 %, idd within 1 %. CPU s: user + system of the whole call (kit loading included), on a"
   echo "# shared 8-core machine with every core busy. void: an ngspice error voids the run (signoff gives it no figure); its"
-  echo "# figures are then the post's on what the deck wrote, for the record only."
+  echo "# figures are then the post's on what the deck wrote, for the record only. A setting with no run in build/tolerance"
+  echo "# is left out of the table (the design notes keep the figures of settings run on earlier cells)."
   echo "| setting | options | TMAX | trtol (log) | CPU s | CPU s per sim. ms | points per period | vref_mv | dV_ref mV | ripple_mv | d ripple % | idd_na | d idd % | criterion |"
   echo "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
   for name in $(names); do

@@ -571,12 +571,73 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
   metal, or the two series devices of a unit drawn in one active area, gate beside gate, so that the shared
   diffusion and its contact add their own junction capacitance).
 
+### R14: where a period's points go, and trtol 14
+- Symptom: steady at tt on main (1c49e5c, signoff sim, gear reltol 1e-4, xtrtol 7) cost 528 CPU-s for 2.7 ms (196
+  CPU-s per simulated ms) at 132.8 time points a period, against 60 CPU-s and 80 points (architecture section 9).
+- Measured (scratch copy of that run folder, 0.6 ms, the sequencer compiled with PRE = SETTLE = 20, `rusage all`):
+  15340 accepted and 4460 rejected points (22.5 %), 74032 Newton iterations (4.8 an accepted point, 3.7 a try; no
+  Newton failures: itl4 100 changed nothing in the cell's scratch runs, so the rejections are truncation-error ones);
+  device loading 91 % of the analysis time, ~8 ms of CPU an accepted point; ~132 points a period from the first
+  periods on (the BOOST and CKL phases cost no more). Where they sit (phase after CLK's rising edge, last 25 periods):
+  0-5 ns 35, 5-10 ns 9, 10-50 ns 11, 50-55 ns 33, 55-60 ns 13, 60-100 ns 10, 0.1-1 us 12, 1-5 us 9. Side by side on the
+  same machine load: the sequencer held at fixed levels (no XSPICE element) -9 % CPU and -1 point; the bench's
+  clock-driver replica (44 of the run's 260 MOS) left out -17 % CPU and -4 points.
+- Cause, in scratch runs of the record bench's circuit (the cell with the macro's loads, tt, trtol 7, gear): 119
+  points a period, of which the CLK source alone into 5 fF holds 46 (at each of its four corners ngspice resets the
+  order to 1 and cuts the step to a tenth of the last one, and a step at most doubles a point: ~10 points a corner
+  however quiet the circuit), two inverters driving CKD 87, with CKD_B 100, with the BOOST and CKL gates 104, with
+  the one-shot 119 (its ramp 7, its recovery 6); the outputs' 25 and 20 fF wire loads hold ~30 (90 without them).
+  ngspice's truncation test (cktterr.c) holds each charge to reltol x max(|q|, chgtol) and, at order 2, takes the
+  step from its third difference, so a transition costs about the same number of points whatever its speed (~16 for
+  a tanh edge into 35 fF): output devices W 0.15 to 0.6 um and L 0.13 to 0.45 um, input PMOS L 0.13 to 0.5 um, CKD_B's
+  edges matched to CKD's, a pull-down of a through ckn (2 devices fewer): 117 to 133, faster edges worse; order 1
+  only (maxord 1): 384, so the edges already run at order 2. One-shot: resets on every line node, recovery -7 and
+  falling edge +4.6 (117.2, 5 devices more); resets on the lower half alone stopped ngspice (timestep too small at
+  31 us, scratch); a thick-oxide line (sg13_hv_pmos, ~5x less gate charge) gave a stuck width of 57 to 151 ns over
+  the corners. So at these tolerances the specified CLK source and two loaded edges alone hold ~90 points a period:
+  80 is out of reach of the driver, and the cell is unchanged. The same circuit with other methods (scratch): trap 97,
+  gear trtol 14 103, gear trtol 20 92, trap trtol 14 76.
+- Tolerance record rerun on the present cells (docs/records/tolerance.txt; tight: gear, reltol 1e-5, TMAX 0.1 us,
+  trtol 1, 502.2893 mV, 484 points): gear xtrtol 7 -0.017 mV (132.8 points, 482 CPU-s), gear xtrtol 14 +0.031 (110.0,
+  392 s), trap xtrtol 7 -0.026 (104.4, 374 s), trap xtrtol 10 -0.003 (96.0, 383 s), trap xtrtol 14 +0.068 (83.9,
+  fails); ripple and idd within 0.3 % in every run; none stopped. The script first stopped at once ("Cannot overwrite
+  a value": signoff/meitra.toml's steady has its own `minutes` line now); it now drops that line.
+- Trapezoidal integration stopped the macro: with method=trap (xtrtol 7) steady ran through at tt, slow and fast
+  (104.4 / 99.7 / 103.4 points, 414 / 371 / 420 CPU-s, V_ref 502.26 / 520.58 / 500.10 mV) and line at tt too (2.63
+  %/V), but supply_step at tt stopped: "Timestep too small; time = 0.0031375, timestep = 6.25e-19: trouble with node
+  clk", a CLK rising edge (signoff sim of this tree with trap). Cause, as far as read: the CLK input is a stiff node
+  (10 kOhm into a few fF, ~30 ps), and the trapezoidal rule does not damp such a mode at a step far longer than its
+  time constant (gear does); the same bench with gear ran through at xtrtol 7 (CI run of 05f0ff0) and at xtrtol 14
+  (below). Not taken: a setting that stops a bench the present one runs is no cheaper.
+- Fix: gear, reltol 1e-4 as before, `set xtrtol=14` in every whole-macro deck (steady, line, supply_step, wake,
+  trim_point, records en_cycle and stuck_clock), from the record above; the clock driver's record runs its cost
+  transient at trtol 14 too. Checked with that setting (signoff sim of this tree, tt): supply_step ran through (ring
+  count 0, 566 CPU-s), line ran through (2.47 %/V, 530 CPU-s). steady now prints its points by phase (points_rise,
+  _high, _fall, _low), and the cost record with them. The cell is unchanged.
+- Cost on gear xtrtol 14 (record docs/records/cost.txt, signoff sim of this tree, two runs at a time; in brackets the
+  CI run of 05f0ff0 at xtrtol 7, tt's CPU and bins from the runs above):
+
+  | corner | CPU s (2.7 ms) | CPU s per ms | points a period | 0-10 ns | 10-50 ns | 50-100 ns | 0.1-5 us | vref_mv | ripple_mv | idd_na | clk_na | vgp_ripple_mv |
+  |---|---|---|---|---|---|---|---|---|---|---|---|---|
+  | tt | 430 (528) | 159 (196) | 110.0 (132.8) | 37.6 (44) | 8.4 (11) | 45.0 (56) | 19.0 (21) | 502.32 (502.27) | 0.793 (0.79) | 169.5 (169.5) | 21.5 (21.4) | 0.30 (0.27) |
+  | slow | 418 | 155 | 108.6 (127) | 39.3 | 7.0 | 44.0 | 18.4 | 520.62 (520.59) | 0.455 (0.45) | 147.8 (147.8) | 19.1 | 0.09 (0.10) |
+  | fast | 460 | 170 | 110.6 (131) | 36.2 | 8.0 | 47.0 | 19.4 | 500.09 (500.07) | 1.558 (1.55) | 227.5 (227.2) | 31.7 | 0.77 (0.76) |
+
+  No stop at any corner. V_ref moves by +0.05 / +0.03 / +0.02 mV against xtrtol 7, within the record's criterion.
+  The clock driver's record (cost transient at trtol 14): 103.2 / 98.9 / 104.8 points a period at tt / slow / fast
+  (119.1 / 117 / 123 at trtol 7); its other figures are taken at trtol 7 and are unchanged.
+- Left: ~110 points a period and 155 to 170 CPU-s per simulated ms against 80 and 60. What is left to take, largest
+  first: the CLK source's own corners (~46 points at any setting, the bench's specified input); the replica clock driver in
+  steady (17 % of its CPU; its figure could come from the clkdrv record instead, a bench decision not taken here); a
+  one-shot with no slow recovery (~6 points); the co-simulation (9 % of CPU); and a start from a saved state instead
+  of from zero in every run. xtrtol 14 adds to the risk of stops only as far as the runs above can tell (none).
+
 ## What the rest of step 2 and step 3 will find hard
 
-- Simulation cost is still the budget: ~120 to 230 points a period and a few CPU-minutes per simulated ms; the wake
-  row (12 runs of ~4 ms), tempco (nine runs a corner) and trim (30 samples) do not fit CI yet. The one-shot's slow
-  recovery (~47 points a period) and the CLK source's own edges are the next cuts; a steady state shared between
-  benches (or a shorter READY) the next.
+- Simulation cost is still the budget: ~110 points a period and ~2.5 CPU-minutes per simulated ms (R14 above); the
+  wake row (12 runs of ~4 ms), tempco (nine runs a corner) and trim (30 samples) do not fit CI yet. The CLK source's
+  own corners hold ~46 points; a steady state shared between benches (or a shorter READY) is the next cut, then the
+  one-shot's slow recovery (~6 points).
 - The OTA's systematic offset (2 to 4 mV, ~3x in V_ref) and its change over temperature at slow (above).
 - line: the trim ladder on VH (R18) and the unit's fixed charge (R21) are each about the whole 1.2 mV.
 - The drawn core's extraction is in the whole-circuit benches; its stack nodes hold 0.39 fF, less than the 1 fF that
