@@ -22,12 +22,12 @@ MEITRA steady: V_ref, ripple and supply current of the whole macro
 *                    design review R14); points_rise, points_high, points_fall, points_low split them by phase after
 *                    CLK's rising edge: 0 to 10 ns, 10 to 50 ns, 50 to 100 ns (CLK's fall), 100 ns to 5 us.
 * The figures are computed by meitra.post (period mean by trapezoidal integration over each whole period).
-* Solver: signoff/meitra.toml's method=gear reltol=1e-4, TMAX 0.5 us, and `set xtrtol=14` before tran (with any XSPICE
-* element, the co-simulated sequencer, ngspice would lower trtol to 1 for the whole circuit; xtrtol sets it). Record
-* docs/records/tolerance.txt (this bench at tt against reltol 1e-5, TMAX 0.1 us, trtol 1): V_ref +0.031 mV, ripple
-* +0.3 %, idd +0.04 %, at 110 points a period (xtrtol 7: -0.017 mV, 133 points); trap with xtrtol 14 failed that
-* comparison (+0.068 mV), as TMAX 1 us, reltol 3e-4 and 1e-3 did on earlier cells; trap with xtrtol 7 and 10 met it
-* but trap stopped supply_step at tt (design notes).
+* Solver: signoff/meitra.toml's method=gear reltol=1e-4, TMAX 0.5 us, and `set xtrtol=7` before tran: with any XSPICE
+* element (the co-simulated sequencer) ngspice would lower trtol from 7 to 1 for the whole circuit. Record
+* docs/records/tolerance.txt (this bench at tt against reltol 1e-5, TMAX 0.1 us, trtol 1): V_ref -0.017 mV, ripple
+* -0.2 %, idd +0.02 %, at 133 points a period. xtrtol 14 (110 points) and trap (96 to 104) met that comparison but
+* stopped supply_step; trap with xtrtol 14 failed it, as TMAX 1 us, reltol 3e-4 and 1e-3 did on earlier cells (design
+* notes).
 .include ../cells/net_ctat.spice
 .include ../cells/net_ptat.spice
 .include ../cells/net_ref.spice
@@ -60,7 +60,7 @@ XRL3 rckx 0 cparasitic c=12f
 XRL4 rckxb 0 cparasitic c=9f
 XRL5 rckl 0 cparasitic c=20f
 .control
-set xtrtol=14
+set xtrtol=7
 save v(vref) i(vdd) i(vddk) v(en) v(ready) v(xdut.boost) v(xdut.core_ok) v(xdut.vh) v(xdut.vgp)
 tran 10n 2.7m 0 0.5u
 set wr_singlescale

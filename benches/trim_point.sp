@@ -7,7 +7,7 @@ MEITRA trim point: V_ref at one trim code and one supply (run by meitra.trim_ben
 * header or the command bench sets (meitra.trim_bench: the corner's; meitra.tempco_bench: 27 C, then 0 to 70 C).
 * The trim pins come from tcode's bits, through 10 kOhm each. The macro is transistor level but for its sequencer.
 * Solver as in the steady bench (its header; record docs/records/tolerance.txt): reltol 1e-4 from signoff/meitra.toml,
-* and `set xtrtol=14` before tran, which sets trtol (the co-simulated sequencer's XSPICE elements would lower it to 1).
+* and `set xtrtol=7` before tran, so that the co-simulated sequencer's XSPICE elements leave trtol at ngspice's 7.
 .include $ROOT/cells/net_ctat.spice
 .include $ROOT/cells/net_ptat.spice
 .include $ROOT/cells/net_ref.spice
@@ -32,7 +32,7 @@ RT0 t00 t0 10k
 XDUT vdd 0 en clk t4 t3 t2 t1 t0 vref ready meitra
 ILOAD vref 0 10p
 .control
-set xtrtol=14
+set xtrtol=7
 save v(vref)
 tran 10n 2.7m 0 0.5u
 meas tran vref_avg avg v(vref) from=2.575m to=2.7m

@@ -31,14 +31,14 @@
 *   tt (1.2 V, 27 C): VDD current 24.2 nA with BOOST low, 29.5 nA with BOOST high, 20.4 nA with READY high,
 *   0.26 nA with EN low; CKD 55.9 ns wide for a CLK pulse 55 ns wide at half swing, 81.0 ns with CLK held
 *   high; CKD rise 0.94 ns, fall 0.84 ns; CKD_B falling 0.10 ns before CKD rises. Time points a clock
-*   period at the macro's tolerances (gear, reltol 1e-4, trtol 14) 103.2 (119.1 at trtol 7), CPU of that 280 us
-*   transient 8.8 s (CPU time moves with the machine's load). Where they go (scratch runs of this bench, tt,
-*   trtol 7): the CLK source alone into 5 fF 46, two inverters driving CKD 87, the whole cell without the one-shot
-*   104: each loaded transition costs ~15 to 20 points whatever its speed, and faster or slower output devices, a
-*   matched CKD_B edge or a faster input stage all gave 117 to 133 (design notes, R14).
-*   slow (1.08 V, 0 C): 21.2 nA; CKD 55.7 ns, 101.3 ns with CLK held high; 98.9 points a period (117 at trtol 7).
+*   period at the macro's tolerances (gear, reltol 1e-4, trtol 7, as the whole-macro decks' xtrtol 7 sets it) 119,
+*   CPU of that 280 us transient 10.7 s (CPU time moves with the machine's load). Where they go (scratch runs of
+*   this bench, tt): the CLK source alone into 5 fF 46, two inverters driving CKD 87, the whole cell without the
+*   one-shot 104: each loaded transition costs ~15 to 20 points whatever its speed, and faster or slower output
+*   devices, a matched CKD_B edge or a faster input stage all gave 117 to 133 (design notes, R14).
+*   slow (1.08 V, 0 C): 21.2 nA; CKD 55.7 ns, 101.3 ns with CLK held high; 117 points a period.
 *   fast (1.32 V, 70 C): 35.9 nA, 5.5 nA with EN low (leakage); CKD 56.3 ns, 77.9 ns with CLK held high;
-*   104.8 points a period (123 at trtol 7).
+*   123 points a period.
 *
 * Sizes: minimum devices (W 0.15u) wherever a node toggles each cycle, since every fF there costs 0.24 nA at
 * 1.2 V and 200 kHz; drain and source areas are those of a single finger with 0.34u diffusion. Long NMOS
@@ -75,7 +75,7 @@ XNK2 nk EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=
 * at slow, so the mix keeps the spread to 1.30. m has no reset device of its own (with one, switching against XSW
 * on m at each falling edge, the scratch runs stopped; above): it drains through the lower half into tx. Cost
 * 2.9 nA at tt: the charge the line hands to tx each pulse. The line's ramp during the pulse and its slow recovery
-* after it cost ~15 time points a period at trtol 7 (record bench without the one-shot, scratch run); resets on every
+* after it cost ~15 time points a period (record bench without the one-shot, scratch run); resets on every
 * line node took 2 of them for 5 devices more, resets on the lower half alone stopped ngspice, a thick-oxide line
 * spread the stuck width from 57 to 151 ns over the corners (design notes).
 XU1 u1 VSS VDD VDD sg13_lv_pmos w=0.15u l=6.8u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; W min, L long: ~0.8 MOhm a device, upper half

@@ -12,17 +12,17 @@
 *   At 141 us CLK stays high for 2 us (a stuck clock). EN falls at 153 us with CLK still running and rises
 *   again at 211 us. READY rises at 216.06 us, just after the CKL pulse at 216 us has ended (the sequencer's
 *   READY flip-flop takes the falling edge of CKL), and falls at 273.5 us, between two pulses.
-* First transient, with the macro's tolerances and time step (tran 10n 280u 0 0.5u, gear, reltol 1e-4, trtol 14):
+* First transient, with the macro's tolerances and time step (tran 10n 280u 0 0.5u, gear, reltol 1e-4):
 *   points_per_period: accepted time points from 15 to 65 us (10 whole periods, BOOST low, READY low) / 10;
 *   points_per_period_boost: the same from 75 to 125 us (BOOST high); points_per_period_ready: from 221 to
 *   271 us (READY high); cpu_s: the CPU time of this whole transient (ngspice rusage trantime, 280 us).
 *   The count is the number of elements of `time` in the window (vector arithmetic on the accepted points;
 *   checked on a resistor deck stepped at exactly 0.5 us: 100 points in 50 us). For scale, the CLK source alone
-*   into 5 fF costs 45.9 points a period at trtol 7 (its four corners a period and the step's regrowth after each;
-*   scratch run, tt). This deck holds no XSPICE element, so `.options trtol=14` sets trtol, as `set xtrtol=14` does in
-*   the whole-macro benches (design notes, R14).
+*   into 5 fF costs 45.9 points a period here (its four corners a period; scratch run, tt). This deck holds no
+*   XSPICE element, so ngspice keeps trtol 7; the whole-macro benches co-simulate the sequencer and run at trtol 1,
+*   where the same circuit costs 213 points a period at tt and the CLK source alone 62 (scratch runs; design notes).
 *   cpu_s is CPU time (getrusage) on the machine that runs the bench and moves by tens of percent with that machine's load.
-* Second transient, fine (tran 0.1n 280u 0 20n, trtol 7), for the figures (times at half swing unless stated; edges
+* Second transient, fine (tran 0.1n 280u 0 20n), for the figures (times at half swing unless stated; edges
 *   10-90 %):
 *   ckd_width_ns, ckd_rise_ns, ckd_fall_ns, ckd_b_fall_ns, ckd_b_rise_ns: the CKD pulse at 41 us;
 *   skew_ns = CKD_B falling minus CKD rising (negative: CKD_B leads), skew_off_ns = CKD_B rising
@@ -100,7 +100,7 @@ XWXB ckx_b 0 cparasitic c=8f
 * CKL: flip-flop clock pins and wire
 XWL ckl 0 cparasitic c=15f
 
-.options method=gear reltol=1e-4 trtol=14
+.options method=gear reltol=1e-4
 .csparam vsup = {vdd}
 
 .control
@@ -128,8 +128,7 @@ set v_cpufail = 0
 if m_cpu < -999
   set v_cpufail = 1
 end
-* --- second transient: fine, for every other figure (at ngspice's own trtol 7, as these figures were always taken)
-option trtol=7
+* --- second transient: fine, for every other figure
 tran 0.1n 280u 0 20n
 let vh = 0.5*vsup
 let vlo = 0.1*vsup

@@ -44,7 +44,7 @@ Icarus (see `benches/seq_cosim.inc` and `signoff/pending`); every other block is
 | supply_step: ring count | <= 2 | 0 | 0 | 1 | met |
 | line | <= 1 %/V | no figure: ngspice stopped at 2.1975 ms | 4.37 %/V | 2.42 %/V | open (missed) |
 | VGP ripple (review R12, target <= 2 mV) | | 0.27 mV | 0.10 mV | 0.76 mV | |
-| points a period (R14, target <= 80) | | 110.0 (xtrtol 14; 05f0ff0: 133) | 108.6 (127) | 110.6 (131) | cost record, signoff sim |
+| points a period (R14, target <= 80) | | 133 | 127 | 131 | |
 | wake | <= 3 ms | analog record only: 1.11 ms (10 us ramp) | 1.27 ms | 1.06 ms | open |
 | tc, trimmed | see the specification | benches built (`tempco`, `trim`), not in CI yet | | | open |
 | model_agreement, noise, spread, logic rows | | not built yet (step 3) | | | open |
@@ -93,6 +93,6 @@ and 200 CPU-minutes.
 clock driver, the trim step table with the tester's step tables, the boost path, VGP's ripple);
 `make cost` the simulation-cost record (steady at each corner: CPU s per simulated ms, points a period and where they sit); `make tolerance` the
 solver-tolerance record (steady at tt under a tight setting, the present one and cheaper candidates, docs/records/tolerance.txt,
-from which the whole-macro decks' `set xtrtol=14` comes); `signoff sim benches/long.toml BENCH --corner tt` runs one of the benches that are
+from which the whole-macro decks' `set xtrtol=7` comes); `signoff sim benches/long.toml BENCH --corner tt` runs one of the benches that are
 not yet in CI (wake, tempco, trim); `make macro-records` the whole-macro records of a stopped clock (R9) and of EN
 off and on again (R7); `make unit-supply` the unit record over the supply (R21).

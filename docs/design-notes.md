@@ -571,7 +571,7 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
   metal, or the two series devices of a unit drawn in one active area, gate beside gate, so that the shared
   diffusion and its contact add their own junction capacitance).
 
-### R14: where a period's points go, and trtol 14
+### R14: where a period's points go, and cheaper tolerances that stopped the macro
 - Symptom: steady at tt on main (1c49e5c, signoff sim, gear reltol 1e-4, xtrtol 7) cost 528 CPU-s for 2.7 ms (196
   CPU-s per simulated ms) at 132.8 time points a period, against 60 CPU-s and 80 points (architecture section 9).
 - Measured (scratch copy of that run folder, 0.6 ms, the sequencer compiled with PRE = SETTLE = 20, `rusage all`):
@@ -602,39 +602,42 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
   392 s), trap xtrtol 7 -0.026 (104.4, 374 s), trap xtrtol 10 -0.003 (96.0, 383 s), trap xtrtol 14 +0.068 (83.9,
   fails); ripple and idd within 0.3 % in every run; none stopped. The script first stopped at once ("Cannot overwrite
   a value": signoff/meitra.toml's steady has its own `minutes` line now); it now drops that line.
-- Trapezoidal integration stopped the macro: with method=trap (xtrtol 7) steady ran through at tt, slow and fast
-  (104.4 / 99.7 / 103.4 points, 414 / 371 / 420 CPU-s, V_ref 502.26 / 520.58 / 500.10 mV) and line at tt too (2.63
-  %/V), but supply_step at tt stopped: "Timestep too small; time = 0.0031375, timestep = 6.25e-19: trouble with node
-  clk", a CLK rising edge (signoff sim of this tree with trap). Cause, as far as read: the CLK input is a stiff node
-  (10 kOhm into a few fF, ~30 ps), and the trapezoidal rule does not damp such a mode at a step far longer than its
-  time constant (gear does); the same bench with gear ran through at xtrtol 7 (CI run of 05f0ff0) and at xtrtol 14
-  (below). Not taken: a setting that stops a bench the present one runs is no cheaper.
-- Fix: gear, reltol 1e-4 as before, `set xtrtol=14` in every whole-macro deck (steady, line, supply_step, wake,
-  trim_point, records en_cycle and stuck_clock), from the record above; the clock driver's record runs its cost
-  transient at trtol 14 too. Checked with that setting (signoff sim of this tree, tt): supply_step ran through (ring
-  count 0, 566 CPU-s), line ran through (2.47 %/V, 530 CPU-s). steady now prints its points by phase (points_rise,
-  _high, _fall, _low), and the cost record with them. The cell is unchanged.
-- Cost on gear xtrtol 14 (record docs/records/cost.txt, signoff sim of this tree, two runs at a time; in brackets the
-  CI run of 05f0ff0 at xtrtol 7, tt's CPU and bins from the runs above):
+- The looser settings stopped the macro. trap (xtrtol 7): steady ran through at tt, slow and fast (104.4 / 99.7 /
+  103.4 points, 414 / 371 / 420 CPU-s, V_ref 502.26 / 520.58 / 500.10 mV), line at tt too (2.63 %/V), but supply_step
+  at tt stopped: "Timestep too small; time = 0.0031375, timestep = 6.25e-19: trouble with node clk". gear xtrtol 14:
+  steady ran through at tt, slow and fast (110.0 / 108.6 / 110.6 points, 430 / 418 / 460 CPU-s, V_ref 502.32 / 520.62 /
+  500.09 mV), line at tt (2.47 %/V) and supply_step at tt and fast (ring count 0 and 1) too, but supply_step at slow
+  stopped: "Timestep too small; time = 0.0034125, timestep = 6.25e-19: trouble with xdut.xcore.xq1" (both at CLK
+  rising edges; signoff sim of this tree with the setting in place). The same supply_step at slow with xtrtol 7 ran
+  through (ring count 0, 657 CPU-s), as did supply_step at every corner in the CI run of 05f0ff0. Cause, as far as
+  read: the CLK input is a stiff node (10 kOhm into a few fF, ~30 ps); the trapezoidal rule does not damp such a mode
+  at steps far longer than its time constant, and a looser truncation bound lets the steps into a clock edge grow
+  longer; both then leave Newton a harder point to solve (R14 above). Too few runs to say more than that each looser
+  setting stopped once in four to five runs where xtrtol 7 did not.
+- Fix: none adopted. gear, reltol 1e-4, xtrtol 7 stay (a cheaper setting that stops a bench the present one runs
+  saves nothing); the clock driver is unchanged. steady now prints its points by phase (points_rise, _high, _fall,
+  _low) and the cost record carries them; the tolerance record holds the new comparisons (trap and xtrtol 14 are in
+  scripts/tolerance_record.sh's settings, with this entry for their stops).
+- Cost, record docs/records/cost.txt (gear xtrtol 7, signoff sim of this tree, two runs at a time); in brackets xtrtol 14
+  and trap, the settings that stopped supply_step:
 
   | corner | CPU s (2.7 ms) | CPU s per ms | points a period | 0-10 ns | 10-50 ns | 50-100 ns | 0.1-5 us | vref_mv | ripple_mv | idd_na | clk_na | vgp_ripple_mv |
   |---|---|---|---|---|---|---|---|---|---|---|---|---|
-  | tt | 430 (528) | 159 (196) | 110.0 (132.8) | 37.6 (44) | 8.4 (11) | 45.0 (56) | 19.0 (21) | 502.32 (502.27) | 0.793 (0.79) | 169.5 (169.5) | 21.5 (21.4) | 0.30 (0.27) |
-  | slow | 418 | 155 | 108.6 (127) | 39.3 | 7.0 | 44.0 | 18.4 | 520.62 (520.59) | 0.455 (0.45) | 147.8 (147.8) | 19.1 | 0.09 (0.10) |
-  | fast | 460 | 170 | 110.6 (131) | 36.2 | 8.0 | 47.0 | 19.4 | 500.09 (500.07) | 1.558 (1.55) | 227.5 (227.2) | 31.7 | 0.77 (0.76) |
+  | tt | 508 | 188 | 132.8 (110.0, 104.4) | 45.8 (37.6, 36) | 10 (8.4, 8) | 56 (45, 42) | 21 (19, 18.4) | 502.27 | 0.789 | 169.5 | 21.4 | 0.27 |
+  | slow | 485 | 180 | 127.0 (108.6, 99.7) | 46.6 (39.3, 34.6) | 10 (7, 8) | 50 (44, 39.7) | 20.4 (18.4, 17.5) | 520.59 | 0.455 | 147.8 | 19.1 | 0.10 |
+  | fast | 511 | 189 | 130.7 (110.6, 103.4) | 44.9 (36.2, 35) | 9.7 (8, 8) | 54.7 (47, 42) | 21.4 (19.4, 18.4) | 500.07 | 1.551 | 227.2 | 31.5 | 0.76 |
 
-  No stop at any corner. V_ref moves by +0.05 / +0.03 / +0.02 mV against xtrtol 7, within the record's criterion.
-  The clock driver's record (cost transient at trtol 14): 103.2 / 98.9 / 104.8 points a period at tt / slow / fast
-  (119.1 / 117 / 123 at trtol 7); its other figures are taken at trtol 7 and are unchanged.
-- Left: ~110 points a period and 155 to 170 CPU-s per simulated ms against 80 and 60. What is left to take, largest
-  first: the CLK source's own corners (~46 points at any setting, the bench's specified input); the replica clock driver in
-  steady (17 % of its CPU; its figure could come from the clkdrv record instead, a bench decision not taken here); a
-  one-shot with no slow recovery (~6 points); the co-simulation (9 % of CPU); and a start from a saved state instead
-  of from zero in every run. xtrtol 14 adds to the risk of stops only as far as the runs above can tell (none).
+  The same figures as the CI run of 05f0ff0 (the circuit and setting are those of main); no stop. CPU moves by
+  +-10 % with the machine's load (tt: 482 to 528 s in three runs of the same deck).
+- Left: ~130 points a period and ~180 to 200 CPU-s per simulated ms against 80 and 60. What is left to take, largest
+  first: the CLK source's own corners (~46 points at any setting, the bench's specified input); the replica clock
+  driver in steady (17 % of its CPU; its figure could come from the clkdrv record instead, a bench decision not taken
+  here); a one-shot with no slow recovery (~6 points); the co-simulation (9 % of CPU); a start from a saved state
+  instead of from zero in every run; and the stops, whose cause at a clock edge is still the lead to a cheaper setting.
 
 ## What the rest of step 2 and step 3 will find hard
 
-- Simulation cost is still the budget: ~110 points a period and ~2.5 CPU-minutes per simulated ms (R14 above); the
+- Simulation cost is still the budget: ~130 points a period and ~3 CPU-minutes per simulated ms (R14 above); the
   wake row (12 runs of ~4 ms), tempco (nine runs a corner) and trim (30 samples) do not fit CI yet. The CLK source's
   own corners hold ~46 points; a steady state shared between benches (or a shorter READY) is the next cut, then the
   one-shot's slow recovery (~6 points).
