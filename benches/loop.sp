@@ -15,7 +15,7 @@ MEITRA loop: phase margin of the OTA loop by .ac
 * benches/records/unit_g.sp: G at 73 mV, 0.5 V and 0.58 V) divided by the DC conductance, here, of one unit with
 * mavg = 1 held at the same voltage (units XG73, XG500, XG580, each on its own source): net_ptat takes G(73 mV) (E2
 * sits at 70 to 80 mV), net_ctat G(0.58 V) (B), net_ref and the OTA's sink G(0.5 V). R_ref's strip is shorter than a
-* unit (506 of 575 um plus the ladder) and takes the unit's ratio; VH is not inside the loop. The operating point is
+* unit (490 of 575 um, the ladder below its switch) and takes the unit's ratio; VH is not inside the loop. The operating point is
 * solved once with mavg = 0.0112, the ratios are set (alterparam), and the deck is solved again.
 * idd_op_na, the operating point's VDD current, is then the analog part's current (the clock and input sources are
 * not counted); the transient record benches/records/vgp_quiet.sp gives the same figure with switched networks.
@@ -31,12 +31,13 @@ MEITRA loop: phase margin of the OTA loop by .ac
 .include ../cells/net_ptat.spice
 .include ../cells/net_ref.spice
 .param vdd=1.2
-* Corner key and the unit record's averaged conductance (docs/records/unit_g.txt) at this corner.
+* Corner key and the unit record's averaged conductance (docs/records/unit_g.txt, pulses to VCK as in the macro) at this
+* corner.
 .param cn = {vdd < 1.14 ? -1 : (vdd > 1.26 ? 1 : 0)}
 .func pick(s,t,f) {cn < 0 ? s : (cn > 0 ? f : t)}
-.param grec73 = {pick(34.66142n, 38.48625n, 43.31403n)}
-.param grec500 = {pick(34.33640n, 38.15670n, 42.46212n)}
-.param grec580 = {pick(34.28395n, 38.10445n, 42.39074n)}
+.param grec73 = {pick(33.05558n, 36.38018n, 40.49411n)}
+.param grec500 = {pick(32.39860n, 35.70578n, 39.01406n)}
+.param grec580 = {pick(32.27240n, 35.60193n, 38.87274n)}
 .csparam g73rec = {grec73}
 .csparam g500rec = {grec500}
 .csparam g580rec = {grec580}

@@ -15,7 +15,8 @@ MEITRA steady: V_ref, ripple and supply current of the whole macro
 *   steady.clk_na    the clock driver's share: the same mean current of a replica of the clock driver on its own
 *                    supply VDDK, driven by the same CLK and EN, with BOOST low and its loads as the kit's wire
 *                    capacitors (each net's estimated wire plus its switch or dummy gates: CKD 35 fF, CKD_B 25 fF,
-*                    CKX 12 fF, CKX_B 9 fF, CKL 20 fF); an estimate, not a probe inside the macro.
+*                    CKX 12 fF, CKX_B 9 fF, CKL 20 fF), with its own clock rail (cells/ckrail) on VDDK; an estimate,
+*                    not a probe inside the macro.
 *   steady.vgp_ripple_mv  max - min of V(VGP), the mirrors' gate line, over the same 25 periods: an upper bound of its
 *                    peak-to-peak excursion within one period (design review R12; architecture: <= 2 mV);
 *   steady.points_per_period  accepted transient time points in those 25 periods / 25 (the simulation-cost record,
@@ -50,7 +51,10 @@ XDUT vdd 0 en clk t4 t3 t2 t1 t0 vref ready meitra
 ILOAD vref 0 10p
 * Replica of the clock driver for steady.clk_na.
 VDDK vddk 0 pwl(0 0 50u {vdd})
-XCKR clk en 0 vddk rckd rckdb rckx rckxb rckl vddk 0 clkdrv
+* Its switch outputs swing to VCK: a replica rail on the same supply, gated by the macro's VGP (a gate, no DC load),
+* so that clk_na also counts the rail's current.
+XCRR xdut.vgp rvck vddk 0 ckrail
+XCKR clk en 0 vddk rckd rckdb rckx rckxb rckl rvck vddk 0 clkdrv
 XRL1 rckd 0 cparasitic c=35f
 XRL2 rckdb 0 cparasitic c=25f
 XRL3 rckx 0 cparasitic c=12f

@@ -3,7 +3,10 @@
 * Ports: CLK (200 kHz, 50 ns high, from outside), EN (high: run), BOOST (static level from the
 * sequencer, changes right after a CLK rising edge), READY (from the sequencer: while it is high CKL
 * stays low), CKD / CKD_B (unit switches / their half-size dummies), CKX / CKX_B (boost units, switching
-* only while BOOST is high), CKL (sequencer clock), VDD, VSS.
+* only while BOOST is high), CKL (sequencer clock), VCK (the switch outputs' high level, cells/ckrail), VDD, VSS.
+* CKD, CKD_B, CKX and CKX_B swing from VSS to VCK, not VDD: their output PMOS have source and well on VCK, so a closed
+* switch's drive and channel charge do not follow the supply (design review R18, R21; cells/ckrail). Their inputs (a,
+* b, qb, q) swing to VDD, above VCK, which turns those PMOS off harder. CKL and the internal gates stay on VDD.
 *
 * What it does, in two stages between CLK and the outputs:
 * - Stage 1: a = NAND3(CLK, EN, txb). a is low for the pulse. txb is high unless the one-shot has run out.
@@ -48,7 +51,7 @@
 * edges in 7 to 9 of 24 runs with 1 fF loads and a reset device on the timer's mid node m, in 1 of 56 with 2 fF on
 * every node but the timer line's (the former driver: 3 of 56, all at slow).
 
-.subckt clkdrv CLK EN BOOST READY CKD CKD_B CKX CKX_B CKL VDD VSS
+.subckt clkdrv CLK EN BOOST READY CKD CKD_B CKX CKX_B CKL VCK VDD VSS
 
 * --- stage 1: a = NAND3(CLK, EN, txb); the CLK device sits at the output so that EN or txb low parks it
 XPA1 a CLK VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; L 0.5u: limits the crowbar during CLK's 5 ns edges
@@ -94,12 +97,12 @@ XNT2 nt tx VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=
 XPB b a VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum
 XNB b a VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum
 
-* --- outputs, stage 2: minimum devices give ~1 ns edges (1.5 ns at slow) into the macro's loads: wide enough
+* --- outputs, stage 2 (CKD, CKD_B and the boost outputs from VCK, CKL from VDD): minimum devices give ~1 ns edges (1.5 ns at slow) into the macro's loads: wide enough
 * apart for the switches, and no wider device adds gate and drain charge to every cycle. The NMOS are a
 * little long so that each output's fall is no faster than its rise (matched edges switch together).
-XPD CKD a VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum: 0.94 ns rise into 12 gates + 25 fF
+XPD CKD a VCK VCK sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum: rise into 12 gates + 25 fF from VCK (W 0.5 here stopped the macro's operating point at slow, scratch run)
 XND CKD a VSS VSS sg13_lv_nmos w=0.15u l=0.2u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; L 0.2u: 0.83 ns fall, near the rise
-XPDB CKD_B b VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum: 0.67 ns rise into 12 dummies + 20 fF
+XPDB CKD_B b VCK VCK sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; W 0.5: its V_SG is VCK (0.6 to 0.9 V), so that CKD_B reaches VCK between pulses from the start
 XNDB CKD_B b VSS VSS sg13_lv_nmos w=0.15u l=0.25u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; L 0.25u: 0.55 ns fall (0.3u/0.4u output NMOS: 1.6 nA more leakage at fast)
 XPL1 pl READY VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; CKL = NOR(a, READY); READY static, at the supply
 XPL2 CKL a pl VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum: two in series into 15 fF rise with CKD
@@ -117,12 +120,12 @@ XNQ3 q qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0
 
 * --- boost outputs, stage 2 beside CKD and CKD_B: CKX = NOR(a, qb), CKX_B = NAND(b, q); the static input next
 * to the supply. While BOOST is low both are static (CKX low, CKX_B high) and only gate charge toggles.
-XPX1 px qb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum: 3 gates + 10 fF
-XPX2 CKX a px VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum
+XPX1 px qb VCK VCK sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; W 0.3: V_SG = VCK, two in series into 3 gates + 10 fF
+XPX2 CKX a px VCK sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; W 0.3, as XPX1
 XNX1 CKX a VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum: CKX's width within 0.54 % of CKD's
 XNX2 CKX qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum: holds CKX low while BOOST is low
-XPY1 CKX_B b VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum: 3 dummies + 8 fF
-XPY2 CKX_B q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum: holds CKX_B high while BOOST is low
+XPY1 CKX_B b VCK VCK sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; W 0.3: V_SG = VCK, into 3 dummies + 8 fF
+XPY2 CKX_B q VCK VCK sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum: holds CKX_B high while BOOST is low
 XNY1 CKX_B b ny VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum
 XNY2 ny q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; minimum
 

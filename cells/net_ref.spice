@@ -1,28 +1,39 @@
 * net_ref: R_ref of MEITRA with its trim, hold capacitor, boost path and output filter (hand-written).
-* VH: MOUT's current (m = 2/5 of I) into R_ref = trim_ladder + strip (0.880 units long), switched at the ground end by
-* a switch and dummy identical to dcr_unit's. V_ref = m*I*R_ref,eff; at code 16 R_ref is 0.974 units of
-* length (500 + 54 um), set from the whole macro at tt (steady runs with the sequencer's RTL): 1.14 units gave
-* 566 mV, 1.01 units 518.6 mV; 0.974 units (506 + 54 um) 500.65 mV, and 507.0 mV in the wake record once the OTA's
-* second stage was resized for the fast start (its systematic offset moved by ~1.5 mV; design notes), hence 500 um.
-* The ladder sits at the top, on VH, which C_H holds still: at the ground end its ~55 fF (the shorting switches) was
-* emptied on every pulse and added ~10 nS (a third of R_ref's conductance) that neither cancels between networks nor
-* follows the resistors over temperature (design notes).
+* VH: MOUT's current (m = 2/5 of I) into R_ref = strip (490 um), switch and dummy identical to dcr_unit's, then the
+* trim ladder from the switch's source LT to ground (cells/trim_ladder). V_ref = m*I*R_ref,eff. At code 16 R_ref is
+* 529 um of rppd in series (strip 490 um + 39.3 um of ladder: 0.92 of the unit's 575 um, within the 10 % a network may
+* tune its length); the strip went from 503 (7f1830f) to 490 um since the switches' R_on is higher with the VCK-high
+* clock: G_ref(16)/G_unit 1.014 at tt (record trim_steps), steady 501.99 mV at tt (signoff sim, schematic).
+* Why the ladder sits below the switch (design review R18): on VH (the first cut) its shorting NMOS had
+* V_GS = VDD - 0.5 V, so their R_on and gate current followed VDD: 4.6 / 9.8 / 3.1 mV over 1.08 to 1.32 V at code 16
+* (tt / slow / fast, record trim_steps), most of the line row's missed figure. Between strip and switch its
+* capacitance would be emptied from VH at every pulse (design notes). Below the switch its switches sit near ground
+* with full drive and their gate current goes to ground.
+* What that leaves: R_ref's switch has its source on the ladder (i x R_ladder, ~40 mV at code 16, during the pulse),
+* so its R_on sits ~0.4 kOhm above a unit's; with the pulses' high level at VDD it also followed VDD more than the
+* units' switches (1.6 / 2.3 / 1.2 mV at code 16 over the range). The switches' clock now swings from VSS to VCK
+* (cells/ckrail, cells/clkdrv), a level that does not follow VDD, so the closed switch's R_on and charge are the same at
+* every supply; R_ref's path is otherwise a unit's (strip, the same switch stack and dummy, source side to ground).
+* Result: R_ref adds 0.19 / 0.15 mV over the range at code 16 at tt / fast (record trim_steps); the line row is then set
+* by the OTA's offset following VDD (design notes, "Line sensitivity").
+* Step table (R10, R19): 2.9 mV a step at 500 mV from the ladder's lengths; the tester uses the simulated tables
+* (docs/records/trim_steps_*.csv, scripts/trim_table.py).
 * C_H holds VH: ~14.5 nA x 5 us / 6 pF ~12 mV dips; R_F (rhigh, ~5 MOhm) and C_F (2 pF) filter them to ~1 mV at VREF
 * (~16 kHz) and carry no current at DC but the 10 pA load. The output's slow pole is R_ref,eff x (C_H + C_F + C_load)
 * ~0.35 ms (R5).
 * Boost (R5, R8): while BOOST is high, kb = 3 more mirror copies (six core units on VGP, three times MOUT)
-* and kb = 3 more R_ref units (each 582 um, 5 % longer than R_ref at code 16, below) join VH, so VH reaches its value with tau/4 and the
+* and kb = 3 more R_ref units (each 582 um, ~10 % longer than R_ref's 529 um at code 16, below) join VH, so VH reaches its value with tau/4 and the
 * same voltage. Idle boost paths are cut at both ends: PMOS switches above and below the boost mirror, an NMOS at the
 * top of each boost strip and its clocked switch (CKX, idle low) at the bottom.
 * mavg: see dcr_unit (the loop bench's averaged networks).
 .subckt net_ref VH VREF VGP BOOST CKD CKD_B CKX CKX_B T4 T3 T2 T1 T0 VDD VSS mavg=1
-* --- R_ref: ladder, strip 500 um, switch, dummy: the network is 554 um long in all (0.963 x the unit's 575 um,
-* within the 10 % a network may tune its length).
-XTL VH L1 T4 T3 T2 T1 T0 VDD VSS trim_ladder mavg={mavg}
-XRS L1 L2 VSS rppd w=0.5u l=500u m={mavg}
+* --- R_ref: strip 490 um, switch and dummy as in dcr_unit, ladder from the switch's source LT to ground.
+* Strip 490 um: V_ref 501.99 mV at code 16 at tt (steady, schematic).
+XRS VH L2 VSS rppd w=0.5u l=490u m={mavg}
 XMS1 L2 CKD S1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.054p as=0.054p pd=1.02u ps=1.02u m={mavg}
-XMS2 S1 CKD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.054p as=0.054p pd=1.02u ps=1.02u m={mavg}
+XMS2 S1 CKD LT VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.054p as=0.054p pd=1.02u ps=1.02u m={mavg}
 XMD L2 CKD_B L2 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.054p as=0.054p pd=1.02u ps=1.02u
+XTL LT VSS T4 T3 T2 T1 T0 VDD VSS trim_ladder mavg={mavg}
 * C_H 6 pF: 63 x 63 um cap_cmim.
 XCH VH VSS cap_cmim w=63u l=63u
 * R_F ~5 MOhm: rhigh W 0.5 um L 1840 um (1360 Ohm/sq).
@@ -52,7 +63,7 @@ XMX6a nx6 VGP SB VDD sg13_lv_pmos w=1u l=10u ad=0.36p as=0.36p pd=2.72u ps=2.72u
 XMX6b DB VGP nx6 VDD sg13_lv_pmos w=1u l=10u ad=0.36p as=0.36p pd=2.72u ps=2.72u
 XMXD VH BOOST_B DB VDD sg13_lv_pmos w=0.5u l=2u ad=0.18p as=0.18p pd=1.72u ps=1.72u
 * --- Boost R_ref units: NMOS top cut W 1 L 0.5 (R_on ~3 kOhm, ~1 % of the strip, with BOOST at VDD), strip 582 um,
-* switch and dummy as in dcr_unit on CKX/CKX_B. The length is R_ref's at code 16 (554 um) plus 5 %, from the wake
+* switch and dummy as in dcr_unit on CKX/CKX_B. The length was R_ref's at code 16 (then 554 um) plus 5 %, from the wake
 * record (benches/records/wake_analog.sp), for a clean hand-over at BOOST's fall: the last CKX pulse comes with
 * BOOST's fall, so VH leaves the boost from the bottom of the boosted sawtooth, whose dips are four times the nominal
 * ones. With strips as long as R_ref the boosted period mean sat 1.55 % (tt) and 2.1 % (slow) below the nominal one
@@ -60,6 +71,8 @@ XMXD VH BOOST_B DB VDD sg13_lv_pmos w=0.5u l=2u ad=0.18p as=0.18p pd=1.72u ps=1.
 * and took ~0.3 ms to recover (tau of the nominal network). Longer strips raise the boosted saw until its bottom
 * meets the nominal saw's bottom: the precharge then sits ~1.5 % high while BOOST is high and VH continues on the
 * nominal saw at the fall (design notes).
+* With the ladder below the switch and the VCK-high clock the boosted VH sits +2.5 % (tt) above the nominal one at code
+* 16, +10 % at code 0, -3.8 % at code 31 (record boost_leak): unchanged lengths, R20's hand-over still open.
 XBT1 VH BOOST bt1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.36p as=0.36p pd=2.72u ps=2.72u
 XBR1 bt1 bd1 VSS rppd w=0.5u l=582u
 XBS1a bd1 CKX bs1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.054p as=0.054p pd=1.02u ps=1.02u
@@ -79,7 +92,7 @@ XBD3 bd3 CKX_B bd3 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.054p as=0.054p pd=1.02u
 * of Metal1 between devices drawn apart. Without them a stack or logic node held only its devices' own junction
 * and overlap charge, and ngspice's Newton iteration failed there at clock edges at every step size ('Timestep too
 * small'; design notes, review R14).
-XWL1 L1 VSS cparasitic c=1f
+XWLT LT VSS cparasitic c=1f
 XWL2 L2 VSS cparasitic c=1f
 XWS1 S1 VSS cparasitic c=1f
 XWBOOST_B BOOST_B VSS cparasitic c=1f

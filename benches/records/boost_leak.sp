@@ -1,7 +1,8 @@
 * Boost path of net_ref: idle leakage on VH and the boosted-to-nominal ratio (record for design review R20)
-* cells: trim_ladder net_ref dcr_unit
+* cells: trim_ladder net_ref dcr_unit clkdrv ckrail
 * What it measures, with VH held at 0.5 V by a source (VDD, temperature and process from the corner; VGP at
-* VDD - 0.36 V, its level in the macro; clocks, BOOST and the trim pins from sources through 1, 10 and 10 kOhm):
+* VDD - 0.36 V, its level in the macro; the clocks from the macro's clock driver and rail, below; BOOST and the trim
+* pins from sources through 10 kOhm):
 * 1. Idle (BOOST low), clocks stopped (CKD, CKX low; CKD_B, CKX_B high), code 16: the current that leaves VH through
 *    the idle boost paths, leak_pa = (current out of VH) - (current out of a dcr_unit held at 0.5 V with its switch
 *    open). R_ref's own open switch is identical to the unit's and sits on the same voltages, so it cancels; what is
@@ -17,13 +18,22 @@
 * Each measure starts from a value no result can take and is checked after; a failed check prints an ERROR line.
 .param vs={vdd} tcode=16 bst=0 ckrun=1 ckxrun=0
 .options method=gear reltol=1e-5 abstol=1e-13
-VCK ck0 0 pulse(0 {vs*ckrun} 1u 5n 5n 45n 5u)
+* Clocks: CKD, CKD_B, CKX and CKX_B swing from 0 to VCK in the macro (cells/clkdrv, cells/ckrail), a level that does
+* not follow VDD. Here they are 5 ns-edge pulses (50 ns high every 5 us) through 1 kOhm whose high level vckh is the
+* clock rail's own VCK (XCR, its mirror units on the VGP source), read from an operating point at each supply before
+* that supply's transients (the rail unloaded: ~2 % above its level in the macro, where the driver draws from it).
+* (The macro's clock driver itself in this bench cost ~40 s of CPU a code: 96 codes would take over an hour.)
+.param vckh=0.7
+XCR vgp vck vdd 0 ckrail
+* The rail's operating point at slow fell to VCK ~0.09 V (1.08 V) or 0.13 V (1.32 V) without these guesses.
+.nodeset v(vck)=0.8 v(xcr.nc)=0.6
+VCK ck0 0 pulse(0 {vckh*ckrun} 1u 5n 5n 45n 5u)
 RCK ck0 ckd 1k
-VCKB ckb0 0 pulse({vs} {vs*(1-ckrun)} 1u 5n 5n 45n 5u)
+VCKB ckb0 0 pulse({vckh} {vckh*(1-ckrun)} 1u 5n 5n 45n 5u)
 RCKB ckb0 ckd_b 1k
-VCKX ckx0 0 pulse(0 {vs*ckxrun} 1u 5n 5n 45n 5u)
+VCKX ckx0 0 pulse(0 {vckh*ckxrun} 1u 5n 5n 45n 5u)
 RCKX ckx0 ckx 1k
-VCKXB ckxb0 0 pulse({vs} {vs*(1-ckxrun)} 1u 5n 5n 45n 5u)
+VCKXB ckxb0 0 pulse({vckh} {vckh*(1-ckxrun)} 1u 5n 5n 45n 5u)
 RCKXB ckxb0 ckx_b 1k
 VBST bst0 0 {vs*bst}
 RBST bst0 boost 10k
@@ -57,6 +67,16 @@ let nbad = 0
 let res = vector(4)
 let gn = vector(3)
 let gb = vector(3)
+* --- the clock rail's level at this supply: the pulses' high level (see the clocks above)
+let vckrail = vector(2)
+reset
+save v(vck)
+op
+let vckrail[0] = v(vck)
+let vckv = v(vck)
+alterparam vckh = $&vckv
+destroy all
+save all
 * --- 1. idle leakage, clocks stopped, code 16
 option reltol=1e-6 abstol=1e-16
 alterparam bst = 0
@@ -137,6 +157,8 @@ else
   print ib_na iout_na kb
   print gn16_ns gratio_0 gratio_16 gratio_31
   print pre_err_pct_0 pre_err_pct_16 pre_err_pct_31
+  let vck_v = vckrail[0]
+  print vck_v
 end
 .endc
 .end

@@ -1,5 +1,5 @@
 * clkdrv record bench: pulse widths, edges, skew, stuck-clock limit, READY gate, supply current, simulation cost
-* cells: clkdrv
+* cells: clkdrv ckrail
 *
 * What it measures, at the corner given to scripts/run_record.sh, in two transients of the same circuit:
 *   VDD from {vdd}; CLK a 0 -> {vdd} pulse, 5 ns edges, 50 ns high (source parameter PW; 55 ns wide at
@@ -58,7 +58,12 @@ Rbst bsts boost 10k
 Vrdy rdys 0 pwl(0 0 216.06u 0 216.065u {vdd} 273.5u {vdd} 273.505u 0)
 Rrdy rdys ready 10k
 
-Xdut clk en boost ready ckd ckd_b ckx ckx_b ckl vdd 0 clkdrv
+* The switch outputs' rail (cells/ckrail), its mirror units on a VGP source at VDD - 0.36 V (VGP's level in the macro).
+* Not yet re-measured with it: the width and edge measures below take half of VDD as the threshold, while CKD, CKD_B,
+* CKX and CKX_B now swing to VCK (~0.64 to 0.81 V); docs/records/clkdrv.txt is from the driver with VDD-level outputs.
+Vgpr vgpr 0 {vdd - 0.36}
+Xrail vgpr vck vdd 0 ckrail
+Xdut clk en boost ready ckd ckd_b ckx ckx_b ckl vck vdd 0 clkdrv
 
 * CKD: 12 switch gates, W 0.15u L 0.3u
 XSD1 0 ckd 0 0 sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u

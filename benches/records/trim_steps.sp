@@ -1,11 +1,11 @@
 * Trim step table: R_ref's averaged conductance at every code and supply (record for design review R10, R18, R19)
-* cells: trim_ladder net_ref dcr_unit
+* cells: trim_ladder net_ref dcr_unit clkdrv ckrail
 * What it measures: net_ref (R_ref: trim ladder on VH, strip, switch and dummy; C_H, R_F, C_F; the idle boost path)
 * with VH held at 0.5 V by a source, and beside it one dcr_unit held at 0.5 V by its own source on the same clocks.
-* CKD and CKD_B come from 5 ns-edge pulses (50 ns high every 5 us) through 1 kOhm; CKX low and CKX_B high through
-* 1 kOhm, BOOST low through 10 kOhm (idle boost path), VGP at VDD - 0.36 V (its level in the macro); the trim pins from
+* CKD and CKD_B come from the macro's clock driver and clock rail (below: they swing to VCK, which does not follow
+* VDD); BOOST low through 10 kOhm (idle boost path), VGP at VDD - 0.36 V (its level in the macro); the trim pins from
 * the code's bits at VDD through 10 kOhm. For every code 0..31 at VDD = 1.08, 1.2 and 1.32 V (the pulse and bit
-* levels follow VDD) one transient of 64 us: G(code) = the charge out of the VH source over the 10 whole periods
+* levels follow VDD; the switches' clock swings to VCK) one transient of 64 us: G(code) = the charge out of the VH source over the 10 whole periods
 * from 13.5 to 63.5 us, divided by 50 us and 0.5 V (G_unit likewise). TMAX 20 ns: G/G_unit agreed within 3e-5 with
 * TMAX 10 and 50 ns, 6e-5 with 2 ns (tt, code 16, scratch run); integrating the charge rather than averaging keeps
 * the window exact at any step. Since V_ref = m I / G, ratio(code) = G(16)/G(code).
@@ -15,19 +15,29 @@
 *   dratio_supply_mv: the largest change over supply of ratio(code), over all codes, x 500 mV;
 *   line16_mv: the change over supply of G_unit/G_ref(16), x 500 mV (what R_ref adds to the line at code 16 beyond
 *   what every unit shares); line_code_mv: the same, the largest over all codes;
-*   g16_ns: G_ref(16) at 1.2 V; gunit_ns: G_unit at 1.2 V; gref16_per_unit: their ratio.
+*   g16_ns: G_ref(16) at 1.2 V; gunit_ns: G_unit at 1.2 V; gref16_per_unit: their ratio;
+*   vck_108, vck_120, vck_132: the clock rail's level (V) at each supply, the pulses' high level.
 * The tables ratio_108, ratio_120, ratio_132 (index = code, ratio(code) = G(16)/G(code) at that supply) are read by
 * scripts/trim_table.py, which writes docs/records/trim_steps_CORNER.csv from the 1.2 V table.
 * Each measure starts from a value no result can take and is checked after; a failed check prints an ERROR line.
 .param vs={vdd} tcode=16
 .options method=gear reltol=1e-5 abstol=1e-13
-VCK ck0 0 pulse(0 {vs} 1u 5n 5n 45n 5u)
+* Clocks: CKD, CKD_B, CKX and CKX_B swing from 0 to VCK in the macro (cells/clkdrv, cells/ckrail), a level that does
+* not follow VDD. Here they are 5 ns-edge pulses (50 ns high every 5 us) through 1 kOhm whose high level vckh is the
+* clock rail's own VCK (XCR, its mirror units on the VGP source), read from an operating point at each supply before
+* that supply's transients (the rail unloaded: ~2 % above its level in the macro, where the driver draws from it).
+* (The macro's clock driver itself in this bench cost ~40 s of CPU a code: 96 codes would take over an hour.)
+.param vckh=0.7
+XCR vgp vck vdd 0 ckrail
+* The rail's operating point at slow fell to VCK ~0.09 V (1.08 V) or 0.13 V (1.32 V) without these guesses.
+.nodeset v(vck)=0.8 v(xcr.nc)=0.6
+VCK ck0 0 pulse(0 {vckh} 1u 5n 5n 45n 5u)
 RCK ck0 ckd 1k
-VCKB ckb0 0 pulse({vs} 0 1u 5n 5n 45n 5u)
+VCKB ckb0 0 pulse({vckh} 0 1u 5n 5n 45n 5u)
 RCKB ckb0 ckd_b 1k
-VCKX ckx0 0 0
+VCKX ckx0 0 pulse(0 0 1u 5n 5n 45n 5u)
 RCKX ckx0 ckx 1k
-VCKXB ckxb0 0 {vs}
+VCKXB ckxb0 0 pulse({vckh} {vckh} 1u 5n 5n 45n 5u)
 RCKXB ckxb0 ckx_b 1k
 VBST bst0 0 0
 RBST bst0 boost 10k
@@ -57,7 +67,21 @@ let g = vector(96)
 let gu = vector(96)
 let nbad = 0
 let s = 0
+let vcks = vector(3)
 while s < 3
+  let vsup = sup[s]
+  alterparam vs = $&vsup
+  reset
+  save v(vck)
+  op
+  let vcks[s] = v(vck)
+  if vcks[s] < 0.4
+    echo ERROR: the clock rail's operating point is off at supply $&vsup
+    let nbad = nbad + 1
+  end
+  let vckv = v(vck)
+  alterparam vckh = $&vckv
+  destroy all
   let c = 0
   while c < 32
     let vsup = sup[s]
@@ -160,6 +184,9 @@ while c < 32
   end
   let c = c + 1
 end
+let vck_108 = vcks[0]
+let vck_120 = vcks[1]
+let vck_132 = vcks[2]
 let lsb_mv_108 = lsb[0]
 let lsb_mv_120 = lsb[1]
 let lsb_mv_132 = lsb[2]
@@ -188,6 +215,7 @@ else
   print up_mv_108 up_mv_120 up_mv_132
   print dratio_supply_mv line16_mv line_code_mv
   print g16_ns gunit_ns gref16_per_unit
+  print vck_108 vck_120 vck_132
   set height=1000
   print ratio_108
   print ratio_120

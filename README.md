@@ -24,7 +24,7 @@ recorded comparison) and the core drawn (first cut).
 
 Blocks, one file each in `cells/`: `core` (npn13G2 1:8 array, PMOS mirror units, the OTA's input
 pair; drawn by `scripts/draw_core.py`), `ota`, `dcr_unit` (one duty-cycled unit), `net_ctat`, `net_ptat`,
-`net_ref`, `trim_ladder`, `startup`, `clkdrv`, `seq` (generated from `rtl/seq.sv` by
+`net_ref`, `trim_ladder`, `startup`, `clkdrv`, `ckrail` (the switch clocks' rail), `seq` (generated from `rtl/seq.sv` by
 `scripts/gen_seq.py`), and `meitra` (the top). Each device carries the reason for its size.
 
 ## Results
@@ -42,13 +42,17 @@ Icarus (see `benches/seq_cosim.inc` and `signoff/pending`); every other block is
 | supply_current | <= 220 nA | 169.5 nA (clock driver 21.4 nA, replica) | (147.8 nA) | (227.2 nA, not judged) | met |
 | phase_margin | >= 50 deg | 76.3 deg at 957 Hz | 77.3 deg at 815 Hz | 72.6 deg at 1074 Hz | met |
 | supply_step: ring count | <= 2 | 0 | 0 | 1 | met |
-| line | <= 1 %/V | no figure: ngspice stopped at 2.1975 ms | 4.37 %/V | 2.42 %/V | open (missed) |
+| line | <= 1 %/V | no figure: ngspice stopped at 0.5475 ms | 2.37 %/V | 1.03 %/V | open (missed; attempt 2, signoff sim of branch line-fix) |
 | VGP ripple (review R12, target <= 2 mV) | | 0.27 mV | 0.10 mV | 0.76 mV | |
 | points a period (R14, target <= 80) | | 133 | 127 | 131 | |
 | wake | <= 3 ms | analog record only: 1.11 ms (10 us ramp) | 1.27 ms | 1.06 ms | open |
 | tc, trimmed | see the specification | benches built (`tempco`, `trim`), not in CI yet | | | open |
 | model_agreement, noise, spread, logic rows | | not built yet (step 3) | | | open |
 
+The line row is from signoff sim runs of attempt 2 (the trim ladder below R_ref's switch, the switches' clock on the
+rail VCK of cells/ckrail, which does not follow VDD) on the line bench with 1.8 ms plateaus: the CI run of 05f0ff0 (2.4
+/ 4.37 / 2.42 %/V) measured the settling after each step, not the line (design notes, "Line sensitivity"). Steady at tt
+on these cells: 501.99 mV, 175.6 nA.
 The wake figures are from the analog part's record (benches/records/wake_analog.sp, `make docs/records/wake_analog.txt`,
 source-driven clocks, docs/records/wake_analog.txt), not the whole-macro wake bench, which is not run on these cells yet.
 The supply current leaves out the sequencer's own current, since its RTL stands in for it: the standard-cell

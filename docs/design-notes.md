@@ -510,6 +510,83 @@ change over temperature at fast is a TC term.
   holds, and the trim takes out the rest. The offset is the first thing to null in the OTA (its load mirror's drain
   voltages equal, or a cascode on the load) before the tempco runs.
 
+## Line sensitivity (review R18, R21): attempts 1 and 2
+
+### The line bench measured the settling after each step, not the line
+- Symptom: the line row read 2.4 / 4.37 / 2.42 %/V at tt / slow / fast (CI run of 05f0ff0), with the three levels out of
+  order (tt: 502.18 mV at 1.2 V, 505.34 at 1.08 V, 503.76 at 1.32 V; slow rising with time: 508.33, 511.42, 513.69).
+- Cause: a 120 mV supply step with 1 us edges moves V_ref by ~30 mV (240 mV: ~60 mV) and it comes back with the loop's
+  and the output's slow time constant (~0.15 / 0.2 / 0.3 ms at fast / tt / slow); the bench's plateaus lasted 0.8 ms, so
+  the measured windows were 1 to 8 mV short of their final values (V_ref still moving 0.2 to 1.7 mV per 50 us in them;
+  period means of that run's line.dat). Extrapolating each plateau's exponential tail gives the first cut's real line:
+  tt 508.6 / 502.2 / 500.1 mV at 1.08 / 1.2 / 1.32 V (7.1 %/V), slow 520.6 / 508.3 / 504.1 mV (13.4 %/V; 520.59 mV is
+  also steady's figure at slow, 1.08 V, which checks the extrapolation), fast 499.7 / 498.0 / 500.3 mV (1.9 %/V).
+- Fix: benches/line.sp steps 1.08 -> 1.2 -> 1.32 V (two steps of 120 mV) with plateaus of 1.8 ms (6.3 ms a run): six
+  time constants at slow. In the runs below the last window drifts by at most 0.024 mV per 50 us.
+
+### Attempt 2: the ladder below R_ref's switch, and a clock rail that does not follow VDD
+- Changed (cells/trim_ladder, cells/net_ref, cells/ckrail, cells/clkdrv, cells/meitra): the ladder of 7f1830f (below
+  R_ref's switch, W 8 shorting NMOS near ground with full drive), with 1 fF wire loads; and the switches' clock:
+  CKD, CKD_B, CKX and CKX_B now swing from VSS to VCK, a rail held by a clamp (NMOS diode over an npn diode) fed from
+  three mirror units of the core's current, so that neither the closed switches' R_on (R_ref's, whose source rides on
+  the ladder, R18) nor the units' channel charge (R21) follows VDD. VCK 0.80 / 0.84 / 0.71 V at tt / slow / fast, the
+  same at 1.08, 1.2 and 1.32 V within 0.15 mV (record trim_steps). Records (make records' targets, schematic):
+  - trim_steps: R_ref adds 0.19 mV at code 16 over 1.08 to 1.32 V at tt and 0.15 mV at fast (at most 0.24 / 0.20 mV at
+    any code; the first cut's ladder on VH: 4.6 / 9.8 / 3.1 mV at tt / slow / fast). At slow the bench's 1.32 V
+    transients came out void in the final run (G_ref and G_unit near 0: the switches did not conduct; a single-code
+    rerun gave the same; not traced: the rail's operating point there read 0.13 V in one run until a nodeset was added,
+    and the pulses' height is set from it through alterparam); a run of an earlier variant of these cells (two rail
+    units, the npn on top of the clamp) gave 0.24 mV at slow.
+  - Step table at 1.2 V (mean, smallest, largest step; reach from code 16): tt 2.90 (2.63 to 3.00) mV, -45.7 / +44.2 mV;
+    slow 3.18 (3.01 to 3.39) mV, -49.9 / +48.8 mV; fast 2.80 (2.34 to 2.92) mV, -44.2 / +42.7 mV. R10's 2.9 +- 0.1 mV
+    holds at tt only. Cause: R_ref's switch rides on the ladder, and its R_on grows with the lift more where its gate
+    overdrive VCK - V_th is smallest (slow: ss at 0 C, VCK capped by VDD = 1.08 V); the step grows with the code at slow
+    and the 8- and 16-LSB transitions come out short at fast. With the VDD-level clock of 7f1830f the spread was 2.82 to
+    2.93 mV. The tester reads the per-corner tables (docs/records/trim_steps_<corner>.csv, regenerated).
+  - boost_leak: kb 3.00 at every corner; precharge error at codes 0 / 16 / 31: +10.0 / +2.5 / -3.8 % (tt), +10.4 / +2.2
+    / -4.7 % (slow), +10.9 / +3.6 / -2.6 % (fast): the boost strips keep one length for every code (R5's 10 % at code 0
+    is just missed; R20 open); idle leakage on VH 2.0 / 0.01 / 165 pA (R20's 20 pA missed at fast).
+  - unit_g (R4, R21) with VCK-high pulses: G(73 mV) / G(0.5 V) spread 2.4 % at slow (1.0 % with VDD-level pulses): the
+    fixed charge is larger against the weaker drive (2.2 / 2.4 / 4.1 % at tt / slow / fast), but no longer follows VDD:
+    record unit_g_supply, tt G(0.5 V) 35.704 / 35.706 nS and spread 2.19 / 2.17 % at 1.08 / 1.2 V (with VDD-high pulses
+    G rose 2.4 % and the spread fell 1.12 -> 0.92 %); slow 2.40 / 2.39 / 2.39 %, fast 4.14 / 4.11 % at 1.08 / 1.32 V. Two
+    of its nine runs (fast at 1.2 V, tt at 1.32 V) failed and are printed as such; not traced yet.
+  - Loop bench with the unit record's new conductances (benches/loop.sp grec): 75.3 / 76.4 / 71.7 deg at 906 / 776 /
+    1008 Hz, 83.8 / 81.3 / 79.8 dB; analog current 135.6 nA at tt against steady's 140.8 nA without the driver and rail.
+  - Steady at tt (signoff sim, build/steady_tt): 501.99 mV, ripple 0.74 mV, 175.6 nA (169.5 before; clock driver and rail
+    replica 34.8 nA), VGP ripple 0.18 mV, 133 points a period.
+- Line (signoff sim signoff/meitra.toml line, schematic, the bench above): slow 501.14 / 499.86 / 498.30 mV at 1.08 /
+  1.2 / 1.32 V, 2.37 %/V (build/line_slow, on the ladder before its final lengths were scaled by 1.12: R_ref's 16-LSB
+  segment 4.2 um shorter, which moves V_ref at code 16 by ~1 % and its supply dependence by nothing measurable); fast 512.37 / 511.52 / 511.11 mV, 1.03 %/V (build/line_fast); tt: no figure, ngspice stopped with "Timestep
+  too small" on Q1 at 0.5475 ms (a CLK rising edge, during the start; build/line_tt2), and an earlier variant of these
+  cells (two rail units, the npn on top in the clamp) stopped at 4.6175 ms, also at a CLK edge, after its 1.08 and
+  1.2 V plateaus had settled: 498.85 and 497.17 mV (-1.68 mV for +120 mV).
+- What limits it now (loop bench's operating point, scratch copy at the slow process with the supply set to 1.08, 1.2 and
+  1.32 V): V(B) - V(A), the OTA's systematic offset, falls 3.81 -> 3.43 -> 2.98 mV; at ~3.2 mV of V_ref a mV (entry
+  "The loop's systematic offset") that is ~2.7 mV, the whole of slow's 2.84 mV. So after R18 and R21 the line is the
+  OTA's offset following VDD: the second stage's sink takes (V(X) - V_GS - V_S)/R_I, and X sits a V_SG below VDD, so the
+  sink's current (~14 nA) rises ~40 % over the range; MCS's V_SG grows with it and the first stage (gain of a few tens,
+  the pair's NMOS Early voltage) needs that much more input to move X.
+- Failures on the way: (1) two rail units: at slow the macro did not start (during the start the core runs at a fraction of
+  its current, the units could not feed the driver's ~9 nA, VCK sagged to 0.55 V, CKD reached 0.15 to 0.4 V, the
+  networks hardly conducted and V_ref went to VDD: line at slow 1.08 / 1.16 / 1.22 V); three units. (2) the clock
+  driver's CKD PMOS at W 0.5: the macro's operating point at t = 0 failed at slow ("Transient op failed", scratch run);
+  W 0.15 as before (CKD_B's at W 0.5 ran). (3) an NMOS diode of W 0.15 in the clamp put VCK at 0.95 to 0.99 V at slow,
+  too near VDD = 1.08 V for the units; W 1. (4) a clamp NMOS of L 20 um raised VCK at tt by 83 mV but at slow by 25:
+  the step came out 2.59 (tt) against 2.93 mV (slow), a wider spread. (5) with pulses from the macro's own clock driver,
+  the record trim_steps cost ~40 CPU-s a code: it takes the rail's level from an operating point and drives pulses
+  of that height; at slow, 1.08 V that operating point fell to VCK = 0.09 V without a nodeset.
+
+### Attempt 3 (prototype only): cascodes on the input pair's drains
+- The line left after attempt 2 is the OTA's offset following VDD (above). A scratch copy of the loop bench with NMOS
+  cascodes (W 1 L 1, gates on a 0.836 V source standing for VCK) between the pair's drains and the loads: V(B) - V(A)
+  0.39 / 0.33 / 0.35 mV at 1.08 / 1.2 / 1.32 V at the slow process (attempt 2: 3.81 / 3.43 / 2.98 mV), so ~0.2 mV of V_ref
+  over the range instead of ~2.7, and the systematic offset itself ten times smaller (also a TC and corner-spread term).
+- Not in the cells: at 1.32 V that deck's loop gain had a phase of -139 deg at its lowest frequency, which the loop post
+  refuses (the first stage's output pole moved far down with the cascodes' gain); the loop must be re-shown stable at
+  every corner (C_M, R_Z, the sweep's start) before the line runs. The pair sits in the drawn core, so the cascodes
+  belong to cells/ota (new pins for the pair's drains, the top and the loop bench rewired).
+
 ## Step 2, part C: the drawn core (first cut)
 
 `scripts/draw_core.py` (`make core-layout`) draws what `cells/core.spice` holds with the kit's PCells (npn13G2,
