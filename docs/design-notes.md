@@ -560,7 +560,14 @@ change over temperature at fast is a TC term.
   segment 4.2 um shorter, which moves V_ref at code 16 by ~1 % and its supply dependence by nothing measurable); fast 512.37 / 511.52 / 511.11 mV, 1.03 %/V (build/line_fast); tt: no figure, ngspice stopped with "Timestep
   too small" on Q1 at 0.5475 ms (a CLK rising edge, during the start; build/line_tt2), and an earlier variant of these
   cells (two rail units, the npn on top in the clamp) stopped at 4.6175 ms, also at a CLK edge, after its 1.08 and
-  1.2 V plateaus had settled: 498.85 and 497.17 mV (-1.68 mV for +120 mV).
+  1.2 V plateaus had settled: 498.85 and 497.17 mV (-1.68 mV for +120 mV). Slow again on the final ladder
+  (build/line_slow2): stopped the same way at 2.2475 ms, at a CLK rising edge, on its 1.08 V plateau (V_ref 506.2 mV
+  there, +5 mV against the run before the scaling).
+- Stops: of five line runs on cells of attempt 2, three stopped with the R14 signature (tt 0.5475 and 4.6175 ms, slow
+  2.2475 ms), where the first cut's cells with wire loads ran most line and steady runs through. Not traced: new since
+  then are the rail (VCK, 2 pF, the clamp's middle node nc with 1 fF) and the driver's switch outputs sourced from it,
+  whose rising edges now draw on VCK (a ~3 % droop each), and the ladder's nodes below R_ref's switch (which stopped
+  the macro before the wire loads, R14). Steady at tt, line at fast and the first line at slow ran through.
 - What limits it now (loop bench's operating point, scratch copy at the slow process with the supply set to 1.08, 1.2 and
   1.32 V): V(B) - V(A), the OTA's systematic offset, falls 3.81 -> 3.43 -> 2.98 mV; at ~3.2 mV of V_ref a mV (entry
   "The loop's systematic offset") that is ~2.7 mV, the whole of slow's 2.84 mV. So after R18 and R21 the line is the
@@ -582,9 +589,11 @@ change over temperature at fast is a TC term.
   cascodes (W 1 L 1, gates on a 0.836 V source standing for VCK) between the pair's drains and the loads: V(B) - V(A)
   0.39 / 0.33 / 0.35 mV at 1.08 / 1.2 / 1.32 V at the slow process (attempt 2: 3.81 / 3.43 / 2.98 mV), so ~0.2 mV of V_ref
   over the range instead of ~2.7, and the systematic offset itself ten times smaller (also a TC and corner-spread term).
-- Not in the cells: at 1.32 V that deck's loop gain had a phase of -139 deg at its lowest frequency, which the loop post
-  refuses (the first stage's output pole moved far down with the cascodes' gain); the loop must be re-shown stable at
-  every corner (C_M, R_Z, the sweep's start) before the line runs. The pair sits in the drawn core, so the cascodes
+- Not in the cells: with the sweep started at 1 uHz (the first stage's output pole moves to ~mHz with the cascodes), the
+  deck gives 77.6 deg at 767 Hz and 101 dB at slow, 1.08 V, but at slow, 1.32 V the return ratio sits at -180 deg at
+  1 uHz: a positive loop at DC (at 1 mHz it read -139 deg). Some path inside the OTA (the sink biased from X, the tail
+  from the bias copy) outweighs the main loop once the first stage's gain is this high; it must be found and the loop
+  shown stable at every corner and supply before the line runs. The pair sits in the drawn core, so the cascodes
   belong to cells/ota (new pins for the pair's drains, the top and the loop bench rewired).
 
 ## Step 2, part C: the drawn core (first cut)
