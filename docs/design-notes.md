@@ -554,7 +554,12 @@ change over temperature at fast is a TC term.
   - Loop bench with the unit record's new conductances (benches/loop.sp grec): 75.3 / 76.4 / 71.7 deg at 906 / 776 /
     1008 Hz, 83.8 / 81.3 / 79.8 dB; analog current 135.6 nA at tt against steady's 140.8 nA without the driver and rail.
   - Steady at tt (signoff sim, build/steady_tt): 501.99 mV, ripple 0.74 mV, 175.6 nA (169.5 before; clock driver and rail
-    replica 34.8 nA), VGP ripple 0.18 mV, 133 points a period.
+    replica 34.8 nA), VGP ripple 0.18 mV, 133 points a period. Fast (build/steady_fast): 510.71 mV (500.07 before: the
+    weaker drive of the switches moves the ratios), ripple 1.38 mV, 232.4 nA (227.2; not judged at fast), VGP 0.51 mV.
+    Slow (build/steady_slow): no figure: the operating point at t = 0 (VDD = 0) failed ("Transient op failed", gmin and
+    source stepping diverged on the OTA's rhigh strips), as it had once during the design with the driver's CKD PMOS at
+    W 0.5; a 0.25 ms copy of this deck at slow on cells differing only in the ladder's lengths passed it. The line
+    bench at slow passed it twice. A regression against the first cut's cells, whose steady at slow ran in CI.
 - Line (signoff sim signoff/meitra.toml line, schematic, the bench above): slow 501.14 / 499.86 / 498.30 mV at 1.08 /
   1.2 / 1.32 V, 2.37 %/V (build/line_slow, on the ladder before its final lengths were scaled by 1.12: R_ref's 16-LSB
   segment 4.2 um shorter, which moves V_ref at code 16 by ~1 % and its supply dependence by nothing measurable); fast 512.37 / 511.52 / 511.11 mV, 1.03 %/V (build/line_fast); tt: no figure, ngspice stopped with "Timestep
