@@ -559,7 +559,9 @@ change over temperature at fast is a TC term.
     Slow (build/steady_slow): no figure: the operating point at t = 0 (VDD = 0) failed ("Transient op failed", gmin and
     source stepping diverged on the OTA's rhigh strips), as it had once during the design with the driver's CKD PMOS at
     W 0.5; a 0.25 ms copy of this deck at slow on cells differing only in the ladder's lengths passed it. The line
-    bench at slow passed it twice. A regression against the first cut's cells, whose steady at slow ran in CI.
+    bench at slow passed it twice. A regression against the first cut's cells, whose steady at slow ran in CI. The same
+    deck started from the all-zero state without an operating point (`uic`, scratch copy, not adopted) stopped instead
+    at 0.1375 ms, at a CLK edge, on Q1 (R14).
 - Line (signoff sim signoff/meitra.toml line, schematic, the bench above): slow 501.14 / 499.86 / 498.30 mV at 1.08 /
   1.2 / 1.32 V, 2.37 %/V (build/line_slow, on the ladder before its final lengths were scaled by 1.12: R_ref's 16-LSB
   segment 4.2 um shorter, which moves V_ref at code 16 by ~1 % and its supply dependence by nothing measurable); fast 512.37 / 511.52 / 511.11 mV, 1.03 %/V (build/line_fast); tt: no figure, ngspice stopped with "Timestep
