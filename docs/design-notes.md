@@ -826,8 +826,15 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
   wake row (12 runs of ~4 ms), tempco (nine runs a corner) and trim (30 samples) do not fit CI yet. The CLK source's
   own corners hold ~46 points; a steady state shared between benches (or a shorter READY) is the next cut, then the
   one-shot's slow recovery (~6 points).
-- The OTA's systematic offset (2 to 4 mV, ~3x in V_ref) and its change over temperature at slow (above).
-- line: the trim ladder on VH (R18) and the unit's fixed charge (R21) are each about the whole 1.2 mV.
+- The stops: their mechanism is traced (a CLK edge skipped by ngspice's step control, then a Newton run-away to NaN in
+  the kit's Verilog-A models and the NaN kept at every smaller step; "The stops at CLK edges" above), not cured. A
+  stimulus whose edges cannot be skipped, or a circuit whose iteration survives a whole CLK swing in one step, is the
+  next step; until then every whole-macro run is a sample, and the looser tolerances that would cut the cost stop more.
+- The OTA's systematic offset (2 to 4 mV, ~3x in V_ref), its change over temperature at slow, and over the supply: with
+  the line bench settled (its plateaus were too short), the first cut's line is ~7 / 13 / 2 %/V at tt / slow / fast;
+  attempt 2 (ladder below R_ref's switch, clock rail) removed the ladder's and the fixed charge's terms but lost steady
+  at slow; what is left is the offset following VDD (~2.7 mV at slow), and attempt 3 (cascoded input pair) must first
+  be made stable at every corner and supply.
 - The drawn core's extraction is in the whole-circuit benches, with its stack nodes on drawn plates (~1.8 fF to VDD)
   and selft=0 on its HBTs; one run a corner ran through: every CI run is a further sample.
 - The model (step 3) must carry the offset, the fixed charge and the boost hand-over; the logic's power-down (R17).
