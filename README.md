@@ -29,52 +29,40 @@ pair, the OTA's bias copy; drawn by `scripts/draw_core.py`), `ota`, `dcr_unit` (
 
 ## Results
 
-All figures in this table are **schematic** simulations with the kit's models (the schematic core; the extracted core's
-figures follow the table), from the CI run of commit 05f0ff0 (`.ci/run` on a clean clone: `signoff run signoff/meitra.toml`, whose tables are written to
-`build/signoff/meitra/spec/`) unless the row names another run. The whole-circuit benches run the sequencer as its RTL in
-Icarus (see `benches/seq_cosim.inc` and `signoff/pending`); every other block is transistor level.
+Figures from the CI run of commit 737c3b9 (`.ci/run` on a clean clone: `signoff run signoff/meitra.toml`, tables in
+`build/signoff/meitra/spec/`) unless the row names another run. They are simulations with the kit's models of the
+**drawn core's extraction** (capacitance only; signoff/meitra.toml's [[cell]] core: build/extracted/core.spice) and the
+other blocks' schematics; signoff's own tables call that netlist schematic, since the other blocks are. The
+whole-circuit benches run the sequencer as its RTL in Icarus (see `benches/seq_cosim.inc` and `signoff/pending`).
 
 | Row | Limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 70 C) | State |
 |---|---|---|---|---|---|
-| vref_typ: V_ref at code 16 | 485 to 515 mV | 502.27 mV | (520.59 mV, not judged) | (500.07 mV, not judged) | met |
-| vref_trimmable | 460 to 540 mV | 502.27 mV | 520.59 mV | 500.07 mV | met |
-| ripple | <= 5 mV pp | 0.79 mV | 0.45 mV | 1.55 mV | met |
+| vref_typ: V_ref at code 16 | 485 to 515 mV | 502.20 mV | (520.77 mV, not judged) | (500.00 mV, not judged) | met |
+| vref_trimmable | 460 to 540 mV | 502.20 mV | 520.77 mV | 500.00 mV | met |
+| ripple | <= 5 mV pp | 0.79 mV | 0.46 mV | 1.55 mV | met |
 | supply_current | <= 220 nA | 169.5 nA (clock driver 21.4 nA, replica) | (147.8 nA) | (227.2 nA, not judged) | met |
-| phase_margin | >= 50 deg | 76.3 deg at 957 Hz | 77.3 deg at 815 Hz | 72.6 deg at 1074 Hz | met |
-| supply_step: ring count | <= 2 | 0 | 0 | 1 | met |
-| line | <= 1 %/V | no figure: ngspice stopped at 2.1975 ms | 4.37 %/V | 2.42 %/V | open (missed) |
-| VGP ripple (review R12, target <= 2 mV) | | 0.27 mV | 0.10 mV | 0.76 mV | |
+| phase_margin | >= 50 deg | 76.3 deg | 77.4 deg | 72.7 deg | met |
+| supply_step: ring count | <= 2 | 0 | no figure: ngspice stopped at 4.6425 ms (R14) | 1 | open (pending) |
+| line (settled 1.8 ms plateaus) | <= 1 %/V | 7.32 %/V (508.75 / 502.25 / 499.91 mV at 1.08 / 1.2 / 1.32 V) | no figure: stopped at 2.4225 ms (R14) | 1.73 %/V | open (missed) |
+| VGP ripple (review R12, target <= 2 mV) | | 0.27 mV | 0.10 mV | 0.75 mV | |
 | points a period (R14, target <= 80) | | 133 | 127 | 131 | |
-| wake | <= 3 ms | analog record only: 1.11 ms (10 us ramp) | 1.27 ms | 1.06 ms | open |
-| tc, trimmed | see the specification | benches built (`tempco`, `trim`), not in CI yet | | | open |
+| wake (benches/long.toml, not in CI) | <= 3 ms | 0.855 / 1.28 / 1.37 / 1.36 ms (1 ms ramp; 10 us; 10 us, EN at 1.5 ms; 1 ms, EN at 1.5 ms) | 1.365 ms (10 us); 1 ms ramp stopped (R14) | not run | open |
+| tc (tempco, benches/long.toml, not in CI) | <= 100 ppm/C | 29.5 ppm/C at code 16 | not run | not run | open |
+| trimmed (trim, benches/long.toml, not in CI) | <= 2.5 mV | 8.75 mV without mismatch (the line) | | | open |
 | model_agreement, noise, spread, logic rows | | not built yet (step 3) | | | open |
 
-The wake figures are from the analog part's record (benches/records/wake_analog.sp, `make docs/records/wake_analog.txt`,
-source-driven clocks, docs/records/wake_analog.txt), not the whole-macro wake bench, which is not run on these cells yet.
-The supply current leaves out the sequencer's own current, since its RTL stands in for it: the standard-cell
-sequencer's leakage after READY, simulated on its own, is 9.2 nA at tt (docs/design-notes.md).
+The wake, tc and trimmed figures are single `signoff sim` runs of benches/long.toml of 2026-12-25: wake on the schematic
+core (cells of 1c49e5c), tempco and trim on the extracted core. The supply current leaves out the sequencer's own
+current, since its RTL stands in for it: the standard-cell sequencer's leakage after READY, simulated on its own, is
+9.2 nA at tt (docs/design-notes.md). The stops (R14) are traced, not cured: a CLK edge skipped by ngspice's step
+control, a Newton run-away to NaN in the kit's Verilog-A models, the NaN kept at every smaller step (design notes).
 
 The core is drawn (`docs/core_layout.png`): `make core-layout` builds build/gds/core.gds from
 `scripts/draw_core.py` on the kit's PCells (the npn array, the PMOS mirror column with the OTA's bias copy and a drawn
 plate to VDD on each unit's stack node, the OTA's input pair), and `signoff run signoff/core.toml` (kind analog) passes
 DRC, LVS, extraction (capacitance) and one row on the core alone (the output mirror's 2/5 on the extracted netlist) and
 catches its planted layout fault; 93.2 x 48.3 um. `make core-rules` checks LU.b and the wide-line space, which the kit's
-deck does not run. The whole-circuit benches now simulate the core's **extraction** (signoff/meitra.toml's [[cell]]
-core: build/extracted/core.spice, Magic's netlist with selft=0 on the HBTs as in the schematic), the other blocks
-schematic. Single runs by `signoff sim` of this tree (not yet a CI run; design notes):
-
-| Bench, extracted core | tt | slow | fast | schematic core (CI of 05f0ff0) |
-|---|---|---|---|---|
-| loop: phase margin (op_ok) | 76.34 deg (1) | 77.36 deg (1) | 72.68 deg (1) | 76.3 / 77.3 / 72.6 deg |
-| steady: V_ref | 502.20 mV | 520.77 mV | 500.00 mV | 502.27 / 520.59 / 500.07 mV |
-| steady: ripple | 0.79 mV | 0.46 mV | 1.55 mV | 0.79 / 0.45 / 1.55 mV |
-| steady: supply current | 169.45 nA | 147.82 nA | 227.15 nA | 169.5 / 147.8 / 227.2 nA |
-| steady: VGP ripple, points a period | 0.27 mV, 133 | 0.10 mV, 127 | 0.75 mV, 131 | |
-| line (limit 1 %/V, pending) | 2.59 %/V | 4.62 %/V | 2.44 %/V | stopped / 4.37 / 2.42 %/V |
-| supply_step: ring count (limit 2) | 0 | no figure: stopped at 4.6425 ms (pending) | 1 | 0 / 0 / 1 |
-
-The stop is the R14 kind (a CLK edge, "Timestep too small", on a Q2 unit); a copy of the deck without xtrtol 7 ran
-through (design notes).
+deck does not run.
 
 Open rows and parts not built yet are listed, with their reasons, in `signoff/pending`;
 `docs/design-notes.md` records each design failure (symptom, cause, fix) and
@@ -99,10 +87,7 @@ The tests (the measurement and tester code's unit tests, then the whole sign-off
 `make test` runs the unit tests, the own layout checks of the drawn core (`make core-rules`), then
 `signoff run signoff/core.toml` (the drawn core: DRC, LVS, extraction, its row and its planted layout fault) and
 `signoff run signoff/meitra.toml` (the macro; its verdict is the last line). `.ci/run` (what CI runs) installs the
-Python packages, prints `signoff/pending` and runs `make test`, and prints its wall and CPU time. On a clean clone with 8
-cores, commit 2f0eb96's `make test` ended `SIGNOFF PASS core` and `SIGNOFF OPEN meitra` in 1818 s of wall time and
-111 CPU-minutes (line at tt stopped there as in 05f0ff0's run, a pending row); the budget is 30 minutes on 8 cores
-and 200 CPU-minutes.
+Python packages, prints `signoff/pending` and runs `make test`, and prints its wall and CPU time. On a clean clone with 8 cores, commit 737c3b9's `make test` ended `SIGNOFF PASS core` and `SIGNOFF OPEN meitra` in 1709 s of wall time and 110 CPU-minutes (6568 s user + 44 s system; line and supply_step at slow stopped there, both pending rows); the budget is 30 minutes on 8 cores and 200 CPU-minutes.
 
 `make records` remakes the record tables in `docs/records/` (VBE(T), the unit's conductance, the
 clock driver, the trim step table with the tester's step tables, the boost path, VGP's ripple);
