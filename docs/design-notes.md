@@ -668,8 +668,9 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
   was followed by one of 50 ns straight to the fall's start, the 5 ns edge skipped: the whole 1.2 V swing of CLK in one
   step. The iteration then ran the stack nodes (OTA input pair, the start-up's PMOS chain) to kilovolts and on to
   1e80 V and NaN within its 100 iterations (the kit's PSP and rppd models are compiled Verilog-A without voltage
-  limiting). The NaN stays in the solution vector that the OSDI models read at the next try (ngspice's OSDI load takes
-  its previous solution, not a prediction from the accepted state), so every smaller step fails too, down to ngspice's
+  limiting). The NaN stays in the solution vector that the OSDI models read at the next try (ngspice's OSDI load hands the
+  models the last iterate, not a prediction from the accepted state: osdiload.c, read in the upstream source; the log
+  shows NaN in that vector at every retry), so every smaller step fails too, down to ngspice's
   floor (1e-11 x TMAX = 5e-18 s, then 6.25e-19 s and the stop). The device named ("xq1") is only the first that fails
   its own convergence test on NaN.
 - Skipped edges are not rare stops only: the time points of a wake run at tt that ran through (signoff sim of 1c49e5c)
