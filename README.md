@@ -47,7 +47,7 @@ whole-circuit benches run the sequencer as its RTL in Icarus (see `benches/seq_c
 | VGP ripple (review R12, target <= 2 mV) | | 0.27 mV | 0.10 mV | 0.75 mV | |
 | points a period (R14, target <= 80) | | 133 | 127 | 131 | |
 | wake (benches/long.toml, not in CI) | <= 3 ms | 0.855 / 1.28 / 1.37 / 1.36 ms (1 ms ramp; 10 us; 10 us, EN at 1.5 ms; 1 ms, EN at 1.5 ms) | 1.365 ms (10 us); 1 ms ramp stopped (R14) | not run | open |
-| tc (tempco, benches/long.toml, not in CI) | <= 100 ppm/C | 29.5 ppm/C at code 16 | not run | not run | open |
+| tc (tempco, benches/long.toml, not in CI) | <= 100 ppm/C | 29.5 ppm/C at code 16 | no figure: 4 of 8 runs stopped (R14) | 30.9 ppm/C at code 17 | open |
 | trimmed (trim, benches/long.toml, not in CI) | <= 2.5 mV | 8.75 mV without mismatch (the line) | | | open |
 | model_agreement, noise, spread, logic rows | | not built yet (step 3) | | | open |
 
