@@ -680,6 +680,9 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
   same way (the step after the rise's start again 50 ns); a pwl clock with an extra corner 50 ns before each rise: the
   line deck ran past, the wake deck stopped at 1.0097 ms (the pwl's repeat gave the high level at a pattern boundary);
   selft=1 on the core's HBTs and rshunt=1e12: both stopped earlier (2.02 and 2.41 ms). All taken back.
+- How often, this session (whole macro, extracted core, signoff sim and the CI run of 737c3b9): at slow, 4 of the 8
+  temperature runs of tempco, line and supply_step stopped at CLK rising edges; at tt and fast every run of tempco,
+  steady, line and supply_step ran through.
 - Open (R14): a clock stimulus whose edges the step control cannot skip, or a circuit whose Newton iteration survives a
   whole CLK swing in one step. Until then a stop stays possible in any whole-macro run; every CI run is a sample.
 
