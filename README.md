@@ -7,7 +7,7 @@ each 5 us clock period and held by cap_cmim capacitors), so that tens of megohms
 every network shares one clock phase, so V_ref depends on resistor ratios and the duty cancels.
 The requirements are in the specification (`../shared/specification.md`, rows in
 `signoff/meitra.limits.toml`); this is step 2 of 3 under way: the first cut with the review's repairs so far (a quiet
-VGP, the stops cured by estimated wire loads, a clock driver of two stages, the fast start, the tolerances from a
+VGP, the stops made rarer by estimated wire loads (their remaining cause traced, not cured), a clock driver of two stages, the fast start, the tolerances from a
 recorded comparison) and the core drawn, its extraction in the whole-circuit benches.
 
 ```
