@@ -64,10 +64,10 @@ XM1b nP1 A TAIL VSS sg13_lv_nmos w=10u l=10u ad=3.6p as=3.6p pd=20.72u ps=20.72u
 XM2a D2 B nP2 VSS sg13_lv_nmos w=10u l=0.3u ad=3.6p as=3.6p pd=20.72u ps=20.72u
 XM2b nP2 B TAIL VSS sg13_lv_nmos w=10u l=10u ad=3.6p as=3.6p pd=20.72u ps=20.72u
 * Estimated wire loads (schematic): 1 fF, the kit's cparasitic, on every internal node: two contacts and a few um
-* of Metal1 between devices drawn apart. As drawn (scripts/draw_core.py), each mirror unit's stack node has a plate
-* to VDD, ~1.8 fF of its ~4.3 fF in extraction; the whole-circuit benches simulate that extraction instead. Without them a stack or logic node held only its devices' own junction
+* of Metal1 between devices drawn apart. Without them a stack or logic node held only its devices' own junction
 * and overlap charge, and ngspice's Newton iteration failed there at clock edges at every step size ('Timestep too
-* small'; design notes, review R14).
+* small'; design notes, review R14). As drawn (scripts/draw_core.py), each mirror unit's stack node has a plate to
+* VDD, ~1.8 fF of its ~4.3 fF in extraction; the whole-circuit benches simulate that extraction instead.
 XWnA1 nA1 VSS cparasitic c=1f
 XWnA2 nA2 VSS cparasitic c=1f
 XWnA3 nA3 VSS cparasitic c=1f
