@@ -20,6 +20,11 @@ MEITRA supply_step: ringing of V_ref after a 50 mV supply step
 .param vstep={vdd < 1.19 ? 0.05 : -0.05}
 VDD vdd 0 pwl(0 0 50u {vdd} 2.7m {vdd} 2.701m {vdd+vstep} 3.75m {vdd+vstep} 3.751m {vdd} 4.8m {vdd})
 VCLK clk0 0 pulse(0 {vdd} 2.5u 5n 5n 45n 5u)
+* Breakpoint guard (no signal): ngspice 45's pulse source can lose the breakpoint of its rise's end when
+* (time - TD) / PER rounds just below a whole number at a rise's start, and the step then runs over the edge
+* (design notes "ngspice's pulse source skips clock edges"). VBRK's corners fall on CLK's, its own period starting
+* at CLK's fall end, so CLK's rise start, rise end and fall start are breakpoints whatever CLK's source computes.
+VBRK clkbrk 0 pulse(0 0 2.555u 4.945u 5n 45n 5u)
 RCLK clk0 clk 10k
 VEN en0 0 pwl(0 0 50u {vdd})
 REN en0 en 10k
