@@ -38,7 +38,7 @@ seq-check:
 	$(PYTHON) scripts/gen_seq.py --check
 
 # Record benches (not rows): their short tables go to docs/records/. Each runs outside signoff at the named corners.
-RECORDS = vbe unit_g clkdrv trim_steps boost_leak vgp_quiet wake_analog
+RECORDS = vbe unit_g clkdrv trim_steps boost_leak vgp_quiet wake_analog clk_breakpoints
 records: $(RECORDS:%=docs/records/%.txt) docs/records/wake_analog_1ms.txt trim-tables unit-supply
 
 # The analog part's wake (design review R13) also with a 1 ms supply ramp; the table above is the 10 us ramp's.

@@ -683,8 +683,43 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
 - How often, this session (whole macro, extracted core, signoff sim and the CI run of 737c3b9): at slow, 4 of the 8
   temperature runs of tempco, line and supply_step stopped at CLK rising edges; at tt and fast every run of tempco,
   steady, line and supply_step ran through.
-- Open (R14): a clock stimulus whose edges the step control cannot skip, or a circuit whose Newton iteration survives a
-  whole CLK swing in one step. Until then a stop stays possible in any whole-macro run; every CI run is a sample.
+- Open (R14) when written: a clock stimulus whose edges the step control cannot skip, or a circuit whose Newton iteration
+  survives a whole CLK swing in one step. Since: the skipped edge's cause found in ngspice's pulse source, and a
+  breakpoint guard in every bench (next entry).
+
+### ngspice's pulse source skips clock edges: the cause of the stops, and the guard (review R14)
+- Symptom: the stops above, a step from a CLK rise's start straight over its 5 ns edge (traced, not cured).
+- Cause: ngspice's pulse source, not the circuit. At each accepted time point the source (VSRCaccept, read in
+  ngspice's upstream source, devices/vsrc/vsrcacct.c) asks for its next corner: it takes t - TD, removes whole periods
+  with floor((t - TD) / PER) and picks the next corner from the remainder. At a rise's start the remainder should be
+  0, but t is a sum of earlier time steps, so (t - TD) / PER can come out a hair below the whole number; floor then
+  counts one period fewer, the remainder reads as a whole period less an ulp, and the source asks for a "next pulse"
+  an ulp away, which ngspice drops as too close. The rise's end then is no breakpoint, and the next step is as long
+  as the step control allows: over the edge. The macro's own charges usually hold the step short enough; where they
+  do not, the step swings CLK through its whole range at once and the Newton iteration runs away (entry above).
+  Shown without any circuit: record docs/records/clk_breakpoints.txt (`make docs/records/clk_breakpoints.txt`,
+  benches/records/clk_breakpoints.sp): the benches' CLK source into 10 kOhm, 6 ms, TMAX 0.5 us: of 1200 pulses, 295
+  had no time point at their rise's end.
+- Fix: every deck with the benches' CLK source carries a second pulse source of zero amplitude, VBRK (node clkbrk,
+  nothing else on it), whose corners fall on CLK's: `pulse(0 0 2.555u 4.945u 45n 5n 5u)`, its period starting at
+  CLK's fall end, then 4.945 us to CLK's rise start, 5 ns (its top) to the rise's end, 45 ns (its fall) to CLK's fall
+  start. At CLK's rise start VBRK is mid-period, where the floor() cannot slip, so it always asks for the rise's end;
+  at its own period start (CLK's fall end, where it could slip) CLK itself asks for the next rise, and VBRK repairs
+  its own chain at the next point, microseconds before the next rise. Its corners coincide with CLK's within
+  ngspice's minimum breakpoint distance, so they add no time points.
+- Record docs/records/clk_breakpoints.txt (same figures at each corner): without the guard 905 of 1200 rise ends have
+  a point, 36697 points in all; with the guard 1200 of 1200 rise and fall ends, 42007 points (35 a period, the same
+  as a scratch copy whose source times are exact binary fractions, which skips nothing and needs no guard). The guard
+  was first written with its top and fall swapped (`... 4.945u 5n 45n 5u`: corners at the rise's start, 45 ns and
+  50 ns after it); that form also put a point on every rise end (1200 of 1200: after a breakpoint ngspice cuts the step
+  to a tenth of the gap to the next one, 4.5 ns, so the next point lands inside the 5 ns rise and CLK then asks for
+  its rise end itself) but cost 3.2 points a period more (45906). The runs below used that first form.
+  Decks: benches/steady.sp, line.sp, supply_step.sp, wake.sp, trim_point.sp (trim and tempco), records/en_cycle.sp.
+- Runs since (signoff sim, extracted core, this tree): supply_step at slow, which had stopped at 4.6425 ms in two runs,
+  ran through (ring count 0; 959 periods, each with a time point on all four CLK corners); line at slow, which had
+  stopped at 2.4225 ms, ran through (13.45 %/V: 520.75 / 508.44 / 504.26 mV at 1.08 / 1.2 / 1.32 V).
+- Not changed by this: the Newton iteration still has no defence against a whole CLK swing in one step (the kit's
+  compiled Verilog-A models have no limiting); the guard makes sure that step is never taken on a CLK edge.
 
 ### The extracted core in the whole-circuit benches stopped ngspice at slow
 - Symptom: with the core's layout key in signoff/meitra.toml (its extraction in place of cells/core.spice), steady ran
