@@ -21,6 +21,9 @@ MEITRA record: CLK stopped high or low for 1 ms after READY, then running again 
 .csparam t_d={t_a + 1.5m - 125u}
 VDD vdd 0 pwl(0 0 50u {vdd})
 VP p 0 pulse(0 {vdd} 2.5u 5n 5n 45n 5u)
+* Breakpoint guard (no signal) for VP, as in benches/steady.sp (design notes "ngspice's pulse source skips clock
+* edges"): VBRK's corners fall on VP's, so VP's rise end and fall start are breakpoints whatever VP computes.
+VBRK clkbrk 0 pulse(0 0 2.555u 4.945u 45n 5n 5u)
 VG g 0 pwl(0 1 {t_a} 1 {t_a + 5n} 0 {t_a + 1m} 0 {t_a + 1m + 5n} 1)
 BCLK clk0 0 V = v(g)*v(p) + (1 - v(g))*{stuck*vdd}
 RCLK clk0 clk 10k
