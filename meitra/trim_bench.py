@@ -1,39 +1,73 @@
-"""The command bench `trim`: the tester procedure on one part, run through ngspice.
+"""The command bench `trim`: the tester procedure on one part, in one live ngspice run.
 
-    python3 -m meitra.trim_bench benches/trim_point.sp docs/records/trim_steps_tt.csv
+    python3 -m meitra.trim_bench benches/trim_live.sp docs/records/trim_steps_tt.csv
 
 Environment: SIGNOFF_HEADER (models and `.param vdd=...`), SIGNOFF_NETLIST
 (subcircuits), SIGNOFF_DIR (the folder to work in); MEITRA_NGSPICE replaces
 the `ngspice` command (split as a shell would; default `ngspice`) and
-MEITRA_NGSPICE_TIMEOUT its time limit in seconds (default 1800).
+MEITRA_NGSPICE_TIMEOUT the live run's time limit in seconds (default 3600;
+the batch runner's, a deck: 1800).
 
-Each reading is one deck, $SIGNOFF_DIR/point_<code>_<vdd>.sp: the template's
-title line, `.include` of the header and the netlist, the rest of the template
-less its `.end`, then `.param vdd=<vdd>` and `.param tcode=<code>` (ngspice
-keeps the last definition) and `.end`.  The deck runs by `ngspice -b` in
-$SIGNOFF_DIR, one at a time, its output kept beside it as point_<code>_<vdd>.log;
-the reading is the deck's printed line `vref_mv = <number>`.
+The part is one transient (meitra.live: `ngspice -p`, stopped, altered and
+resumed from here), its deck $SIGNOFF_DIR/live.sp: the template's title line,
+`.include` of the header and the netlist, the rest of the template less its
+`.end`, then `.param vdd=1.2` and `.param tcode=16` and `.end`. The tester
+procedure (meitra.tester.run, specification section 7) asks for readings:
 
-Prints vref_mv (code 16 at 1.2 V), code, err_mv and v108_mv, v120_mv, v132_mv.
-Any failure prints `error: <reason>` and exits 1.
+  1. code 16, 1.2 V: the macro wakes from zero (VDD, EN and the trim pins ramp
+     in 50 us) and the reading is the window that ends at WAKE (2.7 ms, as the
+     steady bench's); the code is chosen from it and the step table;
+  2. that code, 1.2 V: the trim pins' sources step to the code (1 us edges) and
+     the reading is the window that ends SETTLE later;
+  3. 1.08 V, then 4. 1.32 V: VDD, EN, the high trim pins and CLK's high level
+     step to the supply (1 us edges, CLK's from its next pulse), each reading
+     the window that ends SETTLE later.
+
+A reading is the mean of the period means of v(vref) over the 25 whole clock
+periods that end at its stop (meitra.live.window_reading), with the drift of
+those period means over the window; a reading with nothing changed before it
+(code 16 chosen) is the 25 periods that follow. Each window is checked for the
+supply and the trim pins that were asked for.
+
+Prints vref_mv (code 16 at 1.2 V), code, err_mv, v120_mv, v108_mv, v132_mv,
+the drift of each (vref_drift_mv, v120_drift_mv, ...), sim_ms (the transient's
+length) and cpu_s (ngspice's CPU time). Any failure prints `error: <reason>`
+and exits 1.
+
+The batch runner (make_runner, make_measure, deck_text, read_vref: one deck
+and one `ngspice -b` a reading) serves the tempco bench.
 """
 
 import os
 import re
+import resource
 import shlex
 import subprocess
 import sys
 from pathlib import Path
 
-from meitra import tester
+from meitra import live, tester
 from meitra.tester import TesterError
 
-VDDS = (1.08, 1.2, 1.32)
+VERIFY_VDDS = (1.2, 1.08, 1.32)   # the order of the verification: the trim supply first, then the range's ends
 TRIM_VDD = 1.2
+TRIM_CODE = tester.MID_CODE
 TARGET_MV = 500.0
 
-_ERROR_LINE = re.compile(r"^\s*error(:|\b(?!\s*=))", re.I)
-_FAILED = re.compile(r"^\s*\.?meas(ure)?\s.*\bfailed!|^\s*\w+\s*=\s*failed\s*$", re.I)
+WAKE = 2.7e-3      # s: the first reading's window ends here, as the steady bench's (READY at ~2.1 ms)
+SETTLE = 1.8e-3    # s from a change to its reading's end: the line bench's plateau, six time constants of V_ref's
+                   # return after a supply step at slow, nine at tt (design notes, "The line bench measured the
+                   # settling after each step, not the line"): the 1.08 -> 1.32 V step's first ~60 mV come back
+                   # to ~10 uV at tt; a code step (the trim reach, +-40 mV) moves V_ref less
+TSTOP = WAKE + 3 * SETTLE   # the longest run: a code step and two supply steps
+TRAN = (10e-9, TSTOP, 0.5e-6)   # TSTEP, TSTOP, TMAX as every whole-macro bench (record docs/records/tolerance.txt)
+TRIM_PINS = ("VT4", "VT3", "VT2", "VT1", "VT0")    # the deck's trim pin sources, most significant first
+FOLLOW_VDD = ("VDD", "VEN")                          # the deck's sources at the supply's level
+SAVED_PINS = ("v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)")
+CLOCK = "VCLK"
+CLOCK_PULSE = "0 {vdd} 2.5u 5n 5n 45n 5u"          # the deck's CLK source, its high level at the supply
+RAMP = 50e-6       # s, the deck's wake ramp of VDD, EN and the trim pins
+
 _VREF = re.compile(r"^\s*vref_mv\s*=\s*(\S*)", re.I)
 
 
@@ -50,10 +84,15 @@ def _environment_file(name):
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def with_project_files(template, root=ROOT):
+def with_project_files(template, root=ROOT, folder=None):
     """The template with $ROOT replaced by the project's folder, and each `.include $ROOT/...` line replaced by that
     file's text (with $ROOT replaced in it too), since ngspice expands no variables in paths. A named file that does
-    not exist is an error."""
+    not exist is an error.
+
+    With `folder` (the run's), each project file named in an `sim_args=["..."]` (the co-simulated sequencer's
+    compiled model) is linked there as cosim<N>.<suffix> and named by that relative path: ngspice lowers the case
+    of a path in sim_args, so a project under a folder with capitals would run without its sequencer (Icarus:
+    "Unable to open input file"; design notes). The links lie in the run folder, where ngspice runs."""
     out = []
     for line in template.replace("$ROOT", str(root)).splitlines():
         words = line.split()
@@ -66,7 +105,33 @@ def with_project_files(template, root=ROOT):
             out += [f"* from {path.relative_to(root)}", *text.replace("$ROOT", str(root)).splitlines()]
         else:
             out.append(line)
-    return "\n".join(out) + "\n"
+    text = "\n".join(out) + "\n"
+    if folder is not None:
+        text = _linked_model_files(text, root, Path(folder))
+    return text
+
+
+_SIM_ARGS = re.compile(r'(?im)^(\.model\s.*\bsim_args\s*=\s*\[\s*")([^"]+)(")')
+
+
+def _linked_model_files(text, root, folder):
+    """The text with each sim_args file under `root` linked into `folder` and named ./cosim<N><suffix> (lower case)."""
+    count = 0
+
+    def link(match):
+        nonlocal count
+        path = Path(match[2])
+        if not str(path).startswith(str(root) + "/"):
+            return match[0]
+        if not path.is_file():
+            raise TesterError(f"the template's co-simulation names {path}, which does not exist (make it first)")
+        place = folder / f"cosim{count}{path.suffix.lower()}"
+        count += 1
+        place.unlink(missing_ok=True)
+        place.symlink_to(path)
+        return f"{match[1]}./{place.name}{match[3]}"
+
+    return _SIM_ARGS.sub(link, text)
 
 
 def deck_text(template, header, netlist, code, vdd, extra=()):
@@ -81,13 +146,7 @@ def deck_text(template, header, netlist, code, vdd, extra=()):
 
 def read_vref(output, what="ngspice"):
     """The value of the lines `vref_mv = <number>` in an ngspice output, after checking it for errors."""
-    for line in output.splitlines():
-        if _ERROR_LINE.match(line):
-            raise TesterError(f"{what}: {line.strip()[:200]}")
-        if "timestep too small" in line.lower():
-            raise TesterError(f"{what}: {line.strip()[:200]}")
-        if _FAILED.match(line):
-            raise TesterError(f"{what}: a measure failed: {line.strip()[:200]}")
+    live.check_output(output, what)
     values = []
     for line in output.splitlines():
         found = _VREF.match(line)
@@ -123,7 +182,7 @@ def make_runner(template_path):
         template = Path(template_path).read_text()
     except OSError as error:
         raise TesterError(f"cannot read the template {template_path}: {error.strerror or error}") from None
-    template = with_project_files(template)
+    template = with_project_files(template, folder=folder)
     command = ngspice_command()
     try:
         timeout = float(os.environ.get("MEITRA_NGSPICE_TIMEOUT", "1800"))
@@ -159,13 +218,90 @@ def make_measure(template_path):
     return measure
 
 
+def bits(code):
+    """The code's five bits, most significant first."""
+    if not 0 <= code < tester.CODES:
+        raise TesterError(f"code {code} outside 0..{tester.CODES - 1}")
+    return [(code >> bit) & 1 for bit in range(len(TRIM_PINS) - 1, -1, -1)]
+
+
+class LiveTrim:
+    """The tester's hands on one live run: measure(code, vdd) applies the code and the supply to the deck's
+    sources at the present stop, runs on until the reading's window ends, and returns the reading (mV).
+    readings: [(code, vdd, mV, drift mV)] in order."""
+
+    def __init__(self, session):
+        self.session = session
+        self.code = TRIM_CODE
+        self.vdd = TRIM_VDD
+        self.t = 0.0
+        self.supply = [live.Pwl(name, [(0, 0), (RAMP, TRIM_VDD)]) for name in FOLLOW_VDD]
+        self.pins = [live.Pwl(name, [(0, 0), (RAMP, TRIM_VDD * bit)])
+                     for name, bit in zip(TRIM_PINS, bits(TRIM_CODE))]
+        self.readings = []
+
+    def changes(self, code, vdd):
+        """The `alter` lines that take the sources from the present code and supply to these, at the present stop."""
+        lines = [source.move(self.t, vdd) for source in self.supply]
+        lines += [pin.move(self.t, vdd * bit) for pin, bit in zip(self.pins, bits(code))]
+        if vdd != self.vdd:
+            lines.append(f"alter @{CLOCK}[pulse] = [ {CLOCK_PULSE.format(vdd=live.number(vdd))} ]")
+        return [line for line in lines if line]
+
+    def measure(self, code, vdd):
+        code = int(code)
+        vdd = float(vdd)
+        if not self.readings:
+            if (code, vdd) != (TRIM_CODE, TRIM_VDD):
+                raise TesterError(f"the run wakes at code {TRIM_CODE} and {TRIM_VDD:g} V, not {code} and {vdd:g} V")
+            end = WAKE
+        else:
+            lines = self.changes(code, vdd)
+            for line in lines:
+                self.session.send(line)
+            end = self.t + (SETTLE if lines else live.PERIODS * live.PERIOD)
+        self.session.run_to(end)
+        self.t = end
+        self.code, self.vdd = code, vdd
+        path = self.session.write_data("live.dat", ["v(vref)", "v(vdd)", *SAVED_PINS])
+        value, drift = live.window_reading(path, end, vdd=vdd, pins=SAVED_PINS, code=code)
+        self.readings.append((code, vdd, value, drift))
+        return value
+
+
+def run_live(template_path, table):
+    """The tester procedure on one live run of the template (see the module's description): (TrimResult, LiveTrim,
+    CPU s of ngspice)."""
+    header = _environment_file("SIGNOFF_HEADER")
+    netlist = _environment_file("SIGNOFF_NETLIST")
+    folder = _environment_file("SIGNOFF_DIR")
+    if not folder.is_dir():
+        raise TesterError(f"SIGNOFF_DIR {folder} is not a folder")
+    try:
+        template = Path(template_path).read_text()
+    except OSError as error:
+        raise TesterError(f"cannot read the template {template_path}: {error.strerror or error}") from None
+    (folder / "live.sp").write_text(deck_text(with_project_files(template, folder=folder), header, netlist, TRIM_CODE, TRIM_VDD))
+    try:
+        timeout = float(os.environ.get("MEITRA_NGSPICE_TIMEOUT", "3600"))
+    except ValueError:
+        raise TesterError("MEITRA_NGSPICE_TIMEOUT is not a number") from None
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with live.Session(ngspice_command(), folder, "live.sp", TRAN, timeout) as session:
+        trim = LiveTrim(session)
+        result = tester.run(trim.measure, table, TARGET_MV, VERIFY_VDDS, TRIM_VDD)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return result, trim, cpu
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         if len(argv) != 2:
             raise TesterError("usage: python3 -m meitra.trim_bench TEMPLATE.sp STEP_TABLE.csv")
         table = tester.load_step_table(argv[1])
-        result = tester.run(make_measure(argv[0]), table, TARGET_MV, VDDS, TRIM_VDD)
+        result, trim, cpu = run_live(argv[0], table)
     except TesterError as error:
         print(f"error: {error}")
         return 1
@@ -174,6 +310,11 @@ def main(argv=None):
     print(f"err_mv = {result.err_mv:.6f}")
     for vdd, value in result.readings.items():
         print(f"v{round(vdd * 100):d}_mv = {value:.6f}")
+    names = ["vref"] + [f"v{round(vdd * 100):d}" for vdd in result.readings]
+    for name, (_, _, _, drift) in zip(names, trim.readings):
+        print(f"{name}_drift_mv = {drift:.6f}")
+    print(f"sim_ms = {trim.t * 1e3:.6f}")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 
