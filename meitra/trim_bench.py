@@ -16,7 +16,7 @@ procedure (meitra.tester.run, specification section 7) asks for readings:
 
   1. code 16, 1.2 V: the macro wakes from zero (VDD, EN and the trim pins ramp
      in 50 us) and the reading is the window that ends at WAKE (2.7 ms, as the
-     steady bench's); the code is chosen from it and the step table;
+     steady bench's) once settled; the code is chosen from it and the step table;
   2. that code, 1.2 V: the trim pins' sources step to the code (1 us edges) and
      the reading is the window that ends SETTLE later;
   3. 1.08 V, then 4. 1.32 V: VDD, EN, the high trim pins and CLK's high level
@@ -26,13 +26,15 @@ procedure (meitra.tester.run, specification section 7) asks for readings:
 A reading is the mean of the period means of v(vref) over the 25 whole clock
 periods that end at its stop (meitra.live.window_reading), with the drift of
 those period means over the window; a reading with nothing changed before it
-(code 16 chosen) is the 25 periods that follow. Each window is checked for the
-supply and the trim pins that were asked for.
+(code 16 chosen) is the 25 periods that follow. A reading whose drift exceeds
+SETTLED_MV is not settled yet: its window moves on by 25 periods until it is,
+for at most MORE_MAX. Each window is checked for the supply and the trim pins
+that were asked for.
 
 Prints vref_mv (code 16 at 1.2 V), code, err_mv, v120_mv, v108_mv, v132_mv,
-the drift of each (vref_drift_mv, v120_drift_mv, ...), sim_ms (the transient's
-length) and cpu_s (ngspice's CPU time). Any failure prints `error: <reason>`
-and exits 1.
+the drift of each (vref_drift_mv, v120_drift_mv, ...), where each window ended
+(vref_at_ms, ...), sim_ms (the transient's length) and cpu_s (ngspice's CPU
+time). Any failure prints `error: <reason>` and exits 1.
 
 The batch runner (make_runner, make_measure, deck_text, read_vref: one deck
 and one `ngspice -b` a reading) serves the tempco bench.
@@ -59,7 +61,12 @@ SETTLE = 1.8e-3    # s from a change to its reading's end: the line bench's plat
                    # return after a supply step at slow, nine at tt (design notes, "The line bench measured the
                    # settling after each step, not the line"): the 1.08 -> 1.32 V step's first ~60 mV come back
                    # to ~10 uV at tt; a code step (the trim reach, +-40 mV) moves V_ref less
-TSTOP = WAKE + 3 * SETTLE   # the longest run: a code step and two supply steps
+SETTLED_MV = 0.05  # mV: a reading counts as settled when its period means drift by no more over the window (0.4 mV
+                   # a ms: the specification's wake row calls a run settled when its period means stay within
+                   # +-0.05 %, +-0.25 mV, over 0.5 ms); until then the window moves on by 25 periods at a time ...
+MORE_MAX = 1.3e-3  # ... for at most this long (the first reading then ends at 4 ms, 1 ms past the wake row's limit),
+                   # after which the reading is taken as it is, its drift printed
+TSTOP = WAKE + 3 * SETTLE + 4 * MORE_MAX   # the longest run: a code step and two supply steps, each reading late
 TRAN = (10e-9, TSTOP, 0.5e-6)   # TSTEP, TSTOP, TMAX as every whole-macro bench (record docs/records/tolerance.txt)
 TRIM_PINS = ("VT4", "VT3", "VT2", "VT1", "VT0")    # the deck's trim pin sources, most significant first
 FOLLOW_VDD = ("VDD", "VEN")                          # the deck's sources at the supply's level
@@ -228,7 +235,7 @@ def bits(code):
 class LiveTrim:
     """The tester's hands on one live run: measure(code, vdd) applies the code and the supply to the deck's
     sources at the present stop, runs on until the reading's window ends, and returns the reading (mV).
-    readings: [(code, vdd, mV, drift mV)] in order."""
+    readings: [(code, vdd, mV, drift mV, the window's end in s)] in order."""
 
     def __init__(self, session):
         self.session = session
@@ -260,12 +267,18 @@ class LiveTrim:
             for line in lines:
                 self.session.send(line)
             end = self.t + (SETTLE if lines else live.PERIODS * live.PERIOD)
-        self.session.run_to(end)
-        self.t = end
         self.code, self.vdd = code, vdd
-        path = self.session.write_data("live.dat", ["v(vref)", "v(vdd)", *SAVED_PINS])
-        value, drift = live.window_reading(path, end, vdd=vdd, pins=SAVED_PINS, code=code)
-        self.readings.append((code, vdd, value, drift))
+        latest = end + MORE_MAX
+        while True:
+            self.session.run_to(end)
+            self.t = end
+            path = self.session.write_data("live.dat", ["v(vref)", "v(vdd)", *SAVED_PINS])
+            value, drift = live.window_reading(path, end, vdd=vdd, pins=SAVED_PINS, code=code)
+            more = end + live.PERIODS * live.PERIOD
+            if abs(drift) <= SETTLED_MV or more > latest * (1 + 1e-12):
+                break
+            end = more
+        self.readings.append((code, vdd, value, drift, end))
         return value
 
 
@@ -311,8 +324,10 @@ def main(argv=None):
     for vdd, value in result.readings.items():
         print(f"v{round(vdd * 100):d}_mv = {value:.6f}")
     names = ["vref"] + [f"v{round(vdd * 100):d}" for vdd in result.readings]
-    for name, (_, _, _, drift) in zip(names, trim.readings):
+    for name, (_, _, _, drift, _) in zip(names, trim.readings):
         print(f"{name}_drift_mv = {drift:.6f}")
+    for name, (_, _, _, _, end) in zip(names, trim.readings):
+        print(f"{name}_at_ms = {end * 1e3:.6f}")
     print(f"sim_ms = {trim.t * 1e3:.6f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0

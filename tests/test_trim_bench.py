@@ -11,7 +11,6 @@ import numpy as np
 import pytest
 
 from meitra import live, tester, trim_bench
-from meitra.tester import TesterError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -80,7 +79,10 @@ def test_live_good_run(tmp_path):
     assert "cpu_s" in figures
     names = [line.partition(" = ")[0] for line in done.stdout.splitlines()]
     assert names == ["vref_mv", "code", "err_mv", "v120_mv", "v108_mv", "v132_mv", "vref_drift_mv", "v120_drift_mv",
-                     "v108_drift_mv", "v132_drift_mv", "sim_ms", "cpu_s"]
+                     "v108_drift_mv", "v132_drift_mv", "vref_at_ms", "v120_at_ms", "v108_at_ms", "v132_at_ms", "sim_ms",
+                     "cpu_s"]
+    # settled readings: each window ends where the schedule puts it
+    assert [figures[f"{name}_at_ms"] for name in ("vref", "v120", "v108", "v132")] == pytest.approx([2.7, 4.5, 6.3, 8.1])
     assert (folder / "live.log").is_file() and (folder / "live.dat").is_file()
 
 
@@ -125,6 +127,29 @@ def test_live_drift_is_printed_when_the_part_settles_slowly(tmp_path):
     assert 501.7 - 0.6 < figures["v132_mv"] < 501.7 - 0.2
 
 
+def test_live_reading_waits_until_settled(tmp_path):
+    # the part wakes 100 mV low and comes back with 0.6 ms: at 2.7 ms its period means still rise ~0.25 mV over the
+    # window, so the window moves on by 25 periods until the drift is at most 0.05 mV (~1 ms later: e^-1.6 per ms)
+    done, folder = run_bench(tmp_path, FAKE_WAKE_MV=-100, FAKE_TAU=0.6e-3, FAKE_V16=500.5)
+    figures = figures_of(done)
+    assert 3.5 < figures["vref_at_ms"] < 4.0
+    assert (figures["vref_at_ms"] - 2.7) / 0.125 == pytest.approx(round((figures["vref_at_ms"] - 2.7) / 0.125))
+    assert 0 < figures["vref_drift_mv"] <= 0.05
+    assert figures["code"] == 16 and 500.5 - 0.3 < figures["vref_mv"] < 500.5
+    commands = (folder / "live.cmd").read_text().splitlines()
+    stops = [float(line.split()[-1]) for line in commands if line.startswith("stop when")]
+    assert stops[:3] == pytest.approx([2.7e-3, 2.825e-3, 2.95e-3])
+    assert sum(line.startswith("wrdata") for line in commands) == len(stops)          # a reading at every stop
+
+
+def test_live_reading_not_settled_is_taken_at_the_latest(tmp_path):
+    # tau 5 ms: never settled; each reading is taken 1.25 ms late (the last whole step of 25 periods within 1.3 ms),
+    # its drift printed
+    figures = figures_of(run_bench(tmp_path, FAKE_WAKE_MV=-20, FAKE_TAU=5e-3, FAKE_V16=500.5)[0])
+    assert figures["vref_at_ms"] == pytest.approx(2.7 + 1.25)
+    assert figures["vref_drift_mv"] > 0.05
+
+
 # ---- what the live bench writes and sends ----------------------------------------------------------------------
 
 def test_live_deck_text(tmp_path):
@@ -161,9 +186,10 @@ def test_live_commands(tmp_path):
     _, folder = run_bench(tmp_path)            # code 23 = 10111 after 10000: VT2, VT1 and VT0 rise at 2.701 ms
     commands = (folder / "live.cmd").read_text().splitlines()
     assert commands[:2] == ["set noaskquit", "source live.sp"]
-    assert commands[3:5] == ["stop when time > 0.0027", "tran 1e-08 0.0081 0 5e-07"]
+    # TSTOP: the longest run, each of the four readings 1.3 ms late (2.7 + 3 x 1.8 + 4 x 1.3 ms)
+    assert commands[3:5] == ["stop when time > 0.0027", "tran 1e-08 0.0133 0 5e-07"]
     assert commands.count("resume") == 3 and commands.count("delete all") == 3
-    assert commands[-1] == "quit"
+    assert commands[-2:] == ["echo @@live_mark_9", "quit"]
     code_step = [line for line in commands if line.startswith("alter") and line.endswith("0.002702 1.2 ]")]
     assert code_step == [f"alter @{pin}[pwl] = [ 0 0 5e-05 0 0.002701 0 0.002702 1.2 ]" for pin in ("VT2", "VT1", "VT0")]
     # the supply steps at 4.5 and 6.3 ms: VDD, EN, the high pins (VT4 among them) and CLK's high level
@@ -179,7 +205,7 @@ def test_live_commands(tmp_path):
     assert after[after.index("delete all"):after.index("delete all") + 3] == ["delete all", "stop when time > 0.0063",
                                                                              "resume"]
     last = len(commands) - 1 - commands[::-1].index("delete all")
-    assert commands[last + 1] == "resume"
+    assert commands[last + 1:last + 3] == ["stop when time > 0.0081", "resume"]
     assert sum(line.startswith("wrdata live.dat v(vref) v(vdd) v(t4) v(t3) v(t2) v(t1) v(t0)") for line in commands) == 4
 
 
@@ -253,7 +279,7 @@ def test_live_real_ngspice(tmp_path):
     assert [at("v(t2)", t) for t in (2.6e-3, 4.4e-3, 6.2e-3, 8.0e-3)] == pytest.approx([0, 1.2, 1.08, 1.32], abs=1e-6)
     assert at("v(vdd)", 4.5015e-3) == pytest.approx(1.14, abs=1e-3)          # halfway down its 1 us edge
     log = (folder / "live.log").read_text()
-    assert log.count("condition met: stop") == 3 and "No. of Data Rows" in log
+    assert log.count("condition met: stop") == 4 and "No. of Data Rows" not in log     # paused at 8.1 ms, then quit
 
 
 # ---- meitra.live's parts -----------------------------------------------------------------------------------------
@@ -277,13 +303,13 @@ def test_window_reading_known_answer():
     ({"vdd": 1.2, "pins": ("v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(tx)"), "code": 16}, "no column v(tx)"),
 ])
 def test_window_reading_checks_supply_and_pins(kwargs, words):
-    with pytest.raises(TesterError, match=re.escape(words)):
+    with pytest.raises(tester.TesterError, match=re.escape(words)):
         live.window_reading(CASES / "live_reading.dat", 2.7e-3, **kwargs)
 
 
 @pytest.mark.parametrize("t_end", [2.71e-3, 2.62e-3])
 def test_window_reading_window_must_lie_in_the_data(t_end):
-    with pytest.raises(TesterError, match="outside the data"):
+    with pytest.raises(tester.TesterError, match="outside the data"):
         live.window_reading(CASES / "live_reading.dat", t_end)
 
 
@@ -295,14 +321,14 @@ def test_window_reading_takes_its_own_window_only():
 
 
 def test_window_reading_of_bad_files(tmp_path):
-    with pytest.raises(TesterError, match="cannot read"):
+    with pytest.raises(tester.TesterError, match="cannot read"):
         live.window_reading(tmp_path / "none.dat", 2.7e-3)
     lines = (CASES / "live_reading.dat").read_text().splitlines()
     (tmp_path / "short.dat").write_text("\n".join(lines[:3]) + "\n")
-    with pytest.raises(TesterError):
+    with pytest.raises(tester.TesterError):
         live.window_reading(tmp_path / "short.dat", 2.7e-3)
     (tmp_path / "novref.dat").write_text("\n".join(line.replace("v(vref)", "v(out)  ") for line in lines) + "\n")
-    with pytest.raises(TesterError, match="no column v\\(vref\\)"):
+    with pytest.raises(tester.TesterError, match="no column v\\(vref\\)"):
         live.window_reading(tmp_path / "novref.dat", 2.7e-3)
 
 
@@ -312,9 +338,9 @@ def test_pwl_moves_by_edges_after_the_stop():
     assert pin.move(2.7e-3, 1.2) == "alter @VT3[pwl] = [ 0 0 5e-05 0 0.002701 0 0.002702 1.2 ]"
     assert pin.level == 1.2
     assert pin.move(4.5e-3, 1.08).endswith("0.002702 1.2 0.004501 1.2 0.004502 1.08 ]")
-    with pytest.raises(TesterError, match="precede"):
+    with pytest.raises(tester.TesterError, match="precede"):
         pin.move(4.0e-3, 0.0)
-    with pytest.raises(TesterError, match="increase"):
+    with pytest.raises(tester.TesterError, match="increase"):
         live.Pwl("VX", [(0, 0), (0, 1)])
 
 
@@ -322,19 +348,19 @@ def test_bits_most_significant_first():
     assert trim_bench.bits(23) == [1, 0, 1, 1, 1]
     assert trim_bench.bits(16) == [1, 0, 0, 0, 0]
     assert trim_bench.bits(1) == [0, 0, 0, 0, 1]
-    with pytest.raises(TesterError):
+    with pytest.raises(tester.TesterError):
         trim_bench.bits(32)
 
 
 def test_check_output():
     live.check_output("Warning: x\nerror_count = 0\nngspice 3 -> echo error\n")
     for bad in ("Error: no such vector", "doAnalyses: TRAN:  Timestep too small; time = 1", "x = failed"):
-        with pytest.raises(TesterError):
+        with pytest.raises(tester.TesterError):
             live.check_output(f"Note: a\n{bad}\n")
 
 
 def test_session_refuses_tmax_above_the_edge_delay(tmp_path):
-    with pytest.raises(TesterError, match="TMAX"):
+    with pytest.raises(tester.TesterError, match="TMAX"):
         live.Session([sys.executable, str(FAKE_LIVE)], tmp_path, "x.sp", (1e-8, 1e-3, 2e-6), 10)
 
 
@@ -357,7 +383,7 @@ def run_batch(tmp_path, monkeypatch, fake=True, **env_changes):
     try:
         return tester.run(trim_bench.make_measure(CASES / "tester_trim_point.sp"), table, 500.0, (1.08, 1.2, 1.32),
                           1.2), folder
-    except TesterError as error:
+    except tester.TesterError as error:
         return error, folder
 
 
@@ -390,7 +416,7 @@ def test_batch_good_run(tmp_path, monkeypatch):
 @pytest.mark.parametrize("at", [None, "23:1.32"])
 def test_batch_faults_fail(tmp_path, monkeypatch, mode, words, at):
     error, _ = run_batch(tmp_path, monkeypatch, FAKE_MODE=mode, FAKE_AT=at)
-    assert isinstance(error, TesterError) and words in str(error).lower(), error
+    assert isinstance(error, tester.TesterError) and words in str(error).lower(), error
     if at:
         assert "point_23_1.32" in str(error)
 
@@ -399,7 +425,7 @@ def test_batch_environment_fails(tmp_path, monkeypatch):
     for changes, words in [({"SIGNOFF_HEADER": None}, "SIGNOFF_HEADER"), ({"SIGNOFF_DIR": tmp_path / "none"}, "SIGNOFF_DIR"),
                            ({"MEITRA_NGSPICE": tmp_path / "no-such-ngspice"}, "cannot run")]:
         error, _ = run_batch(tmp_path, monkeypatch, **changes)
-        assert isinstance(error, TesterError) and words in str(error), error
+        assert isinstance(error, tester.TesterError) and words in str(error), error
 
 
 def test_batch_real_ngspice(tmp_path, monkeypatch):
@@ -466,6 +492,24 @@ def test_project_files_are_inlined_with_root(tmp_path):
 
 
 def test_a_missing_project_file_fails(tmp_path):
-    from meitra.trim_bench import TesterError, with_project_files
-    with pytest.raises(TesterError, match="cannot be read"):
+    from meitra.trim_bench import with_project_files
+    with pytest.raises(tester.TesterError, match="cannot be read"):
         with_project_files("title\n.include $ROOT/nothing.inc\n", root=tmp_path)
+
+
+def test_cosimulation_files_are_linked_into_the_run_folder(tmp_path):
+    # ngspice lowers the case of a sim_args path: a project under a folder with capitals would lose its sequencer
+    from meitra.trim_bench import with_project_files
+    root = tmp_path / "Project"
+    (root / "build").mkdir(parents=True)
+    (root / "build" / "Seq.vvp").write_text("compiled\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    template = 'title\n.model m d_cosim simulation="ivlng" sim_args=["$ROOT/build/Seq.vvp"]\n'
+    text = with_project_files(template, root=root, folder=run)
+    assert '.model m d_cosim simulation="ivlng" sim_args=["./cosim0.vvp"]' in text.splitlines()
+    assert (run / "cosim0.vvp").resolve() == root / "build" / "Seq.vvp"
+    assert with_project_files(template, root=root, folder=run) == text       # a second deck in the folder: same link
+    (root / "build" / "Seq.vvp").unlink()
+    with pytest.raises(trim_bench.TesterError, match="does not exist"):
+        with_project_files(template, root=root, folder=run)

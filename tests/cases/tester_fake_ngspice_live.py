@@ -6,7 +6,8 @@ grid of FAKE_DT (default 0.25 us); a stop pauses at the first grid point past T.
 
 The part: the trim pins' sources VT4..VT0 carry a code (a pin reads 1 above half of VDD's source), VDD the supply;
 V(VREF) approaches FAKE_V16 x (1 + FAKE_STEP x (code - 16)) + FAKE_SLOPE x (vdd - 1.2) mV with the time constant
-FAKE_TAU (s, default 20 us; during the first 60 us, the supply's ramp, it is there at once), plus a ripple of FAKE_RIPPLE mV (default 1) at the clock's 200 kHz, which whole periods
+FAKE_TAU (s, default 20 us; during the first 60 us, the supply's ramp, it sits FAKE_WAKE_MV (default 0) off it, from
+where it approaches it from then on), plus a ripple of FAKE_RIPPLE mV (default 1) at the clock's 200 kHz, which whole periods
 average away. Defaults: 480 mV, 0.0058, 0 mV/V. The sources start as the deck's `.param vdd` and `.param tcode` say
 (ramps of 50 us). An `alter` that changes a source's past is an error, as is an unknown source.
 
@@ -27,6 +28,7 @@ V16 = float(os.environ.get("FAKE_V16", "480"))
 STEP = float(os.environ.get("FAKE_STEP", "0.0058"))
 SLOPE = float(os.environ.get("FAKE_SLOPE", "0"))
 TAU = float(os.environ.get("FAKE_TAU", "20e-6"))
+WAKE_MV = float(os.environ.get("FAKE_WAKE_MV", "0"))
 RIPPLE = float(os.environ.get("FAKE_RIPPLE", "1"))
 DT = float(os.environ.get("FAKE_DT", "0.25e-6"))
 MODE = os.environ.get("FAKE_MODE", "good")
@@ -80,7 +82,7 @@ def simulate(to, last):
     goals = target(grid)
     t, v = start, vref[-1]
     for t_next, goal in zip(grid, goals):
-        v = goal + (v - goal) * math.exp(-(t_next - t) / TAU) if t_next > 60e-6 else goal
+        v = goal + (v - goal) * math.exp(-(t_next - t) / TAU) if t_next > 60e-6 else goal + WAKE_MV
         times.append(float(t_next))
         vref.append(float(v))
         t = t_next

@@ -824,6 +824,66 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
   here); a one-shot with no slow recovery (~6 points); the co-simulation (9 % of CPU); a start from a saved state
   instead of from zero in every run; and the stops, whose cause at a clock edge is still the lead to a cheaper setting.
 
+### The trim bench: one live run a part (architecture section 9, "Few starts")
+- Symptom: the command bench `trim` cost four whole-macro runs from zero a part (code 16 at 1.2 V, then the chosen code
+  at 1.08, 1.2 and 1.32 V; 2.7 ms each): 10.8 simulated ms a part, ~324 ms for the 30 samples of `trimmed` and
+  `spread`; three of the four runs repeat the same wake.
+- Fix (meitra/trim_bench.py, meitra/live.py, benches/trim_live.sp): each part is one transient, driven from Python
+  through ngspice's pipe mode (`ngspice -p`, the deck sourced, its .control running no analysis). The macro wakes at
+  code 16 and 1.2 V; `stop when time > 2.7m` pauses it; `wrdata` and meitra.meas.period_means give the reading (the
+  mean of the period means over the 25 whole periods that end at the stop, as steady's); meitra.tester.run chooses the
+  code from the step table; the trim pins' pwl sources are `alter`ed to it (each list repeated from t = 0, the new
+  edge 1 us long from 1 us after the stop, between clock pulses, so after the point where ngspice paused, which is at
+  most TMAX past the stop); `delete all` (or the old stop fires again at once), the next stop, `resume`. The 1.2 V
+  reading ends 1.8 ms after the code's edge, then VDD, EN, the high trim pins and CLK's high level step to 1.08 V
+  (1 us edges; CLK's from its next pulse), a reading 1.8 ms later, then to 1.32 V, a reading 1.8 ms later: 8.1 ms a
+  part. 1.8 ms is the line bench's plateau ("The line bench measured the settling after each step, not the line":
+  six time constants at slow, nine at tt). A code that stays at 16 needs no settling: its 1.2 V reading is the next
+  25 periods (6.425 ms a part). Each reading checks that its window's supply and trim pins are the ones asked for,
+  and prints the drift of its period means (the least-squares line's rise over the window) beside the figures; any
+  ngspice error line, "Timestep too small", a run that ends before its stop, a pause past the edge's start, a missing
+  or garbled file gives `error: ...` and exit 1. The former batch runner (one deck and `ngspice -b` a reading) stays
+  for the tempco bench.
+- Settling seen in the tt run below (period means after each supply edge): 1.2 -> 1.08 V dips by 31 mV within 0.1 ms
+  and comes back with ~0.19 ms (508.34 / 508.60 / 508.71 / 508.755 mV at 1.2 / 1.4 / 1.6 / 1.8 ms); 1.08 -> 1.32 V
+  rises by 53 mV and comes back the same way (500.27 / 500.02 / 499.93 / 499.89 mV). The printed drifts, 0.024 and
+  -0.017 mV over the window, put the readings within ~0.03 mV of their final values.
+- Seen once at the first stop of the tt run: ngspice printed "doAnalyses: Too many iterations without convergence" in
+  place of "pause requested", at a point it had accepted (2.70005 ms); the run resumed and ran through, and the
+  reading there equals the batch run's to 0.0001 mV. The bench does not take that line for an error; a transient
+  that did end would be caught by its time (`live_now`) short of the stop.
+- Runs (signoff sim benches/long.toml trim, extracted core, this tree; the former bench, four runs from zero, by a
+  scratch configuration in build/ with the same link fix):
+
+  | run | code | vref_mv | v120_mv | v108_mv | v132_mv | err_mv | drifts (mV: 16, 1.2, 1.08, 1.32 V) | simulated ms | CPU s |
+  |---|---|---|---|---|---|---|---|---|---|
+  | former bench, tt, no mismatch | 16 | 502.18 | 502.18 | 508.75 | 499.83 | 8.75 | not printed | 10.8 | 1609 |
+  | live, tt, no mismatch | 16 | 502.18 | 502.18 | 508.74 | 499.89 | 8.74 | 0.006, 0.002, 0.024, -0.017 | 6.425 | 921 |
+@@SAMPLES@@
+  The readings at code 16 and 1.2 V are the same run up to 2.7 ms (502.1811 mV in both to 0.0001 mV); 1.08 V agrees
+  within 0.01 mV; 1.32 V reads 0.06 mV higher live than from zero (the line bench, after its 1.8 ms plateau on the
+  extracted core: 499.91 mV). The row is still missed (the line, 8.7 mV at tt without mismatch).
+- Tempco: its code-finding run (code 16 at 27 C and 1.2 V, the corner's process) is already one start, and at tt the
+  same transient as this bench's first 2.7 ms; the live form fits it as it is (Session.run_to(2.7 ms) and window_reading on
+  this template, the temperature set by the header's `.temp`), but it saves no start: the eight temperature runs
+  cannot continue that transient, since ngspice sets the devices' temperature once, when an analysis starts (no
+  `alter` of the temperature during a run). Not changed. What a live form could do there instead: start the eight
+  temperature runs at code 16 beside the code-finding run and apply its code live at 2.7 ms (a reading 1.8 ms later):
+  less wall time, but 1.8 ms more simulation in each of the eight runs whenever the code is not 16 (tt 16, fast 17,
+  slow 13 in the tempco runs of signoff/pending).
+
+### The command benches ran without their sequencer where the project's path has capitals
+- Symptom: in a clone under a folder with capitals, the trim and tempco benches' ngspice logs read
+  ".../build/seq/seq.vvp: Unable to open input file" (the path in lower case) and "mismatched XSPICE/co-simulator input
+  counts: 3/0"; the run went on with BOOST and READY held, gave figures (502.2336 mV at code 16 and 1.2 V, tt, against
+  502.1811 with the sequencer) and no error.
+- Cause: ngspice lowers the case of the path in d_cosim's sim_args. signoff's own deck runs link such a file into the
+  run folder; the command benches named it by its full path ($ROOT inlined by meitra.trim_bench.with_project_files).
+  The figures recorded before (trim and tempco, 502.19 mV at code 16, tt) match the runs with the sequencer.
+- Fix: with_project_files(..., folder) links each project file named in sim_args into the run folder as
+  cosim<N>.vvp and names it ./cosim<N>.vvp, for the live trim and the batch runner alike (tempco); a missing file is an
+  error. A test case under a folder with capitals (tests/test_trim_bench.py).
+
 ## What the rest of step 2 and step 3 will find hard
 
 - Simulation cost is still the budget: ~130 points a period and ~3 CPU-minutes per simulated ms (R14 above); the
