@@ -48,11 +48,12 @@ whole-circuit benches run the sequencer as its RTL in Icarus (see `benches/seq_c
 | points a period (R14, target <= 80) | | 133 | 127 | 131 | |
 | wake (benches/long.toml, not in CI) | <= 3 ms | 0.855 / 1.28 / 1.37 / 1.36 ms (1 ms ramp; 10 us; 10 us, EN at 1.5 ms; 1 ms, EN at 1.5 ms) | 1.365 ms (10 us); 1 ms ramp stopped (R14) | not run | open |
 | tc (tempco, benches/long.toml, not in CI) | <= 100 ppm/C | 29.5 ppm/C at code 16 | no figure: 4 of 8 runs stopped (R14) | 30.9 ppm/C at code 17 | open |
-| trimmed (trim, benches/long.toml, not in CI) | <= 2.5 mV | 8.75 mV without mismatch (the line) | | | open |
+| trimmed (trim, benches/long.toml, not in CI) | <= 2.5 mV | 8.74 mV without mismatch (the line); 3 samples: 3.49 / 7.32 mV, one stopped (R14) | | | open |
 | model_agreement, noise, spread, logic rows | | not built yet (step 3) | | | open |
 
 The wake, tc and trimmed figures are single `signoff sim` runs of benches/long.toml of 2026-12-25: wake on the schematic
-core (cells of 1c49e5c), tempco and trim on the extracted core. The supply current leaves out the sequencer's own
+core (cells of 1c49e5c), tempco and trim on the extracted core (trim: one live run a part, meitra/trim_bench.py, whose
+figures here are of this tree; design notes, "The trim bench: one live run a part"). The supply current leaves out the sequencer's own
 current, since its RTL stands in for it: the standard-cell sequencer's leakage after READY, simulated on its own, is
 9.2 nA at tt (docs/design-notes.md). The stops (R14) are traced, not cured: a CLK edge skipped by ngspice's step
 control, a Newton run-away to NaN in the kit's Verilog-A models, the NaN kept at every smaller step (design notes).
@@ -94,5 +95,6 @@ clock driver, the trim step table with the tester's step tables, the boost path,
 `make cost` the simulation-cost record (steady at each corner: CPU s per simulated ms, points a period and where they sit); `make tolerance` the
 solver-tolerance record (steady at tt under a tight setting, the present one and cheaper candidates, docs/records/tolerance.txt,
 from which the whole-macro decks' `set xtrtol=7` comes); `signoff sim benches/long.toml BENCH --corner tt` runs one of the benches that are
-not yet in CI (wake, tempco, trim); `make macro-records` the whole-macro records of a stopped clock (R9) and of EN
+not yet in CI (wake, tempco, trim; trim's mismatch samples with `--samples N -j 2`, two parts at a time, each one
+ngspice run driven live through `ngspice -p`); `make macro-records` the whole-macro records of a stopped clock (R9) and of EN
 off and on again (R7); `make unit-supply` the unit record over the supply (R21).

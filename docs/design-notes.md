@@ -832,45 +832,66 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
   through ngspice's pipe mode (`ngspice -p`, the deck sourced, its .control running no analysis). The macro wakes at
   code 16 and 1.2 V; `stop when time > 2.7m` pauses it; `wrdata` and meitra.meas.period_means give the reading (the
   mean of the period means over the 25 whole periods that end at the stop, as steady's); meitra.tester.run chooses the
-  code from the step table; the trim pins' pwl sources are `alter`ed to it (each list repeated from t = 0, the new
-  edge 1 us long from 1 us after the stop, between clock pulses, so after the point where ngspice paused, which is at
-  most TMAX past the stop); `delete all` (or the old stop fires again at once), the next stop, `resume`. The 1.2 V
-  reading ends 1.8 ms after the code's edge, then VDD, EN, the high trim pins and CLK's high level step to 1.08 V
-  (1 us edges; CLK's from its next pulse), a reading 1.8 ms later, then to 1.32 V, a reading 1.8 ms later: 8.1 ms a
-  part. 1.8 ms is the line bench's plateau ("The line bench measured the settling after each step, not the line":
-  six time constants at slow, nine at tt). A code that stays at 16 needs no settling: its 1.2 V reading is the next
-  25 periods (6.425 ms a part). Each reading checks that its window's supply and trim pins are the ones asked for,
-  and prints the drift of its period means (the least-squares line's rise over the window) beside the figures; any
-  ngspice error line, "Timestep too small", a run that ends before its stop, a pause past the edge's start, a missing
-  or garbled file gives `error: ...` and exit 1. The former batch runner (one deck and `ngspice -b` a reading) stays
-  for the tempco bench.
-- Settling seen in the tt run below (period means after each supply edge): 1.2 -> 1.08 V dips by 31 mV within 0.1 ms
-  and comes back with ~0.19 ms (508.34 / 508.60 / 508.71 / 508.755 mV at 1.2 / 1.4 / 1.6 / 1.8 ms); 1.08 -> 1.32 V
-  rises by 53 mV and comes back the same way (500.27 / 500.02 / 499.93 / 499.89 mV). The printed drifts, 0.024 and
-  -0.017 mV over the window, put the readings within ~0.03 mV of their final values.
-- Seen once at the first stop of the tt run: ngspice printed "doAnalyses: Too many iterations without convergence" in
-  place of "pause requested", at a point it had accepted (2.70005 ms); the run resumed and ran through, and the
-  reading there equals the batch run's to 0.0001 mV. The bench does not take that line for an error; a transient
-  that did end would be caught by its time (`live_now`) short of the stop.
+  code from the step table; the trim pins' pwl sources are `alter`ed to it (each corner list repeated from t = 0, the
+  new edge 1 us long from 1 us after the stop, between clock pulses, so after the point where ngspice paused, at most
+  TMAX past the stop); `delete all` (or the old stop fires again at once), the next stop, `resume`. The 1.2 V reading
+  ends 1.8 ms after the code's edge; then VDD, EN, the high trim pins and CLK's high level step to 1.08 V (1 us edges;
+  CLK's from its next pulse), a reading 1.8 ms later; then to 1.32 V, a reading 1.8 ms later: 8.1 ms a part. 1.8 ms is
+  the line bench's plateau ("The line bench measured the settling after each step, not the line": six time constants
+  at slow, nine at tt). A code that stays at 16 needs no settling: its 1.2 V reading is the next 25 periods (6.425 ms
+  a part). A reading whose period means drift by more than 0.05 mV over its window (the least-squares line's rise;
+  0.4 mV a ms, inside the wake row's "settled": +-0.05 % over 0.5 ms) moves on by 25 periods until they do, for at most
+  1.3 ms, and is then taken as it is; each reading's drift and window end are printed. Each window is checked for
+  the supply and the trim pins asked for; an ngspice error line, "Timestep too small", a transient that ends before
+  its stop, a pause past the edge's start, a missing or garbled file give `error: ...` and exit 1. The former batch
+  runner (one deck and `ngspice -b` a reading) stays for the tempco bench.
+- Settling seen in the tt run without mismatch (period means after each supply edge): 1.2 -> 1.08 V dips by 31 mV
+  within 0.1 ms and comes back with ~0.19 ms (508.34 / 508.60 / 508.71 / 508.755 mV at 1.2 / 1.4 / 1.6 / 1.8 ms);
+  1.08 -> 1.32 V rises by 53 mV and comes back the same way (500.27 / 500.02 / 499.93 / 499.89 mV): within ~0.03 mV
+  of the final values at 1.8 ms, as the printed drifts (0.024 and -0.017 mV) say.
+- Seen at the first stop of every whole-macro run: ngspice printed "doAnalyses: Too many iterations without
+  convergence" in place of "pause requested", at a point it had accepted (2.70005 ms); each run resumed and went on,
+  and the reading there equals the batch run's to 0.0001 mV. The bench does not take that line for an error; a
+  transient that did end is caught by its time (`live_now`) short of the stop. The CLK guard holds across the
+  `alter`s: the tt run below has a time point inside each of its 1285 rising edges.
 - Runs (signoff sim benches/long.toml trim, extracted core, this tree; the former bench, four runs from zero, by a
-  scratch configuration in build/ with the same link fix):
+  scratch configuration in build/ with the link fix of the next entry). Drifts in mV over the window, in the order
+  16 at 1.2 V, then the code at 1.2, 1.08, 1.32 V:
 
-  | run | code | vref_mv | v120_mv | v108_mv | v132_mv | err_mv | drifts (mV: 16, 1.2, 1.08, 1.32 V) | simulated ms | CPU s |
-  |---|---|---|---|---|---|---|---|---|---|
-  | former bench, tt, no mismatch | 16 | 502.18 | 502.18 | 508.75 | 499.83 | 8.75 | not printed | 10.8 | 1609 |
-  | live, tt, no mismatch | 16 | 502.18 | 502.18 | 508.74 | 499.89 | 8.74 | 0.006, 0.002, 0.024, -0.017 | 6.425 | 921 |
-@@SAMPLES@@
-  The readings at code 16 and 1.2 V are the same run up to 2.7 ms (502.1811 mV in both to 0.0001 mV); 1.08 V agrees
-  within 0.01 mV; 1.32 V reads 0.06 mV higher live than from zero (the line bench, after its 1.8 ms plateau on the
-  extracted core: 499.91 mV). The row is still missed (the line, 8.7 mV at tt without mismatch).
+  | run | code | vref_mv | v120 | v108 | v132 | err_mv | drifts | windows end (ms) | simulated ms | CPU s |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | former bench, tt, no mismatch | 16 | 502.18 | 502.18 | 508.75 | 499.83 | 8.75 | not printed | 2.7 in each of 4 runs | 10.8 | 1609 |
+  | live, tt, no mismatch | 16 | 502.18 | 502.18 | 508.74 | 499.89 | 8.74 | 0.006, 0.002, 0.024, -0.017 | 2.7, 2.825, 4.625, 6.425 | 6.425 | 921 |
+  | the same, again with the settling rule (TSTOP 13.3 ms) | 16 | the same to 0.000001 mV | | | | | the same | the same | 6.425 | 831 |
+  | live, tt, sample 1 | 23 | 485.58 | 499.18 | no figure | | | 0.004, 0.004 | 2.7, 4.5 | stopped at 5.8725 | |
+  | live, tt, sample 2 | 8 | 522.29 | 501.00 | 507.32 | 499.33 | 7.32 | 0.053, 0.003, 0.255, -0.243 | 3.95, 5.75, 8.8, 11.85 | 11.85 | 1618 |
+  | live, tt, sample 3 | 21 | 490.32 | 500.27 | 503.49 | 499.10 | 3.49 | 0.003, 0.004, 0.011, -0.001 | 2.7, 4.5, 6.3, 8.1 | 8.1 | 1095 |
+
+  The reading at code 16 and 1.2 V is the same transient up to 2.7 ms (502.1811 mV in both, no mismatch); 1.08 V
+  agrees within 0.01 mV; 1.32 V reads 0.06 mV higher live than from zero (the line bench, after its 1.8 ms plateau
+  on the extracted core: 499.91 mV). ~135 to 145 CPU-s per simulated ms either way, so a part costs 0.6 to 0.75 of
+  the former bench's CPU (1.1 with sample 2's late readings). The samples ran by `signoff sim ... --samples 3 -j 2`
+  (two parts at a time, one ngspice each): 31.5 minutes of wall time, 58 CPU-minutes. The row is still missed (the
+  line: 8.7 mV at tt without mismatch, 3.5 and 7.3 mV in samples 3 and 2).
+- A stop (R14), sample 1 at tt (seed 1, code 23): "Timestep too small; time = 0.0058725, timestep = 6.25e-19: trouble
+  with xdut.xcore.x42" (a Q2 unit, the device of supply_step's stop at slow), a CLK rising edge 1.37 ms after the
+  supply's step to 1.08 V; the same in two runs (the second with the settling rule, whose readings there were the
+  same). Recorded, not tuned away. The former bench would have met this part at 1.08 V from zero instead; whether it
+  stops there is not known.
+- Sample 2 settles slowly. Its wake reading still rose 0.36 mV over the window at 2.7 ms (520.58 mV, in a run of the
+  fixed schedule before the settling rule; 522.29 mV at 3.95 ms with the rule, the latest it waits), so a reading at
+  2.7 ms, the former bench's, lies ~1.7 mV low there. Its supply steps kick V_ref by -41 and +87 mV (no mismatch: -31
+  and +53 mV) and it returns with ~0.65 ms (no mismatch: ~0.19 ms), so its 1.08 and 1.32 V readings are ~1 mV short of
+  settled after 3.05 ms, as their drifts say. Cause not traced (a mismatch sample's loop; the wake, supply_step and
+  line rows have no mismatch runs yet).
 - Tempco: its code-finding run (code 16 at 27 C and 1.2 V, the corner's process) is already one start, and at tt the
-  same transient as this bench's first 2.7 ms; the live form fits it as it is (Session.run_to(2.7 ms) and window_reading on
-  this template, the temperature set by the header's `.temp`), but it saves no start: the eight temperature runs
-  cannot continue that transient, since ngspice sets the devices' temperature once, when an analysis starts (no
-  `alter` of the temperature during a run). Not changed. What a live form could do there instead: start the eight
-  temperature runs at code 16 beside the code-finding run and apply its code live at 2.7 ms (a reading 1.8 ms later):
-  less wall time, but 1.8 ms more simulation in each of the eight runs whenever the code is not 16 (tt 16, fast 17,
-  slow 13 in the tempco runs of signoff/pending).
+  same transient as this bench's first 2.7 ms; the live form fits it as it is (Session.run_to(2.7 ms), the settling
+  rule and window_reading on this template, the temperature set by the header's `.temp`), but it saves no start: the
+  eight temperature runs cannot continue that transient, since ngspice sets the devices' temperature once, when an
+  analysis starts (no `alter` of the temperature during a run). Not changed. What a live form could do there instead:
+  start the eight temperature runs at code 16 beside the code-finding run and apply its code live at 2.7 ms (a reading
+  1.8 ms later): less wall time, but 1.8 ms more simulation in each of the eight runs whenever the code is not 16 (tt
+  16, fast 17, slow 13 in the tempco runs of signoff/pending).
 
 ### The command benches ran without their sequencer where the project's path has capitals
 - Symptom: in a clone under a folder with capitals, the trim and tempco benches' ngspice logs read
