@@ -28,7 +28,7 @@ VCLK clk0 0 pulse(0 {vdd} 2.5u 5n 5n 45n 5u)
 * (time - TD) / PER rounds just below a whole number at a rise's start, and the step then runs over the edge
 * (design notes "ngspice's pulse source skips clock edges"). VBRK's corners fall on CLK's, its own period starting
 * at CLK's fall end, so CLK's rise start, rise end and fall start are breakpoints whatever CLK's source computes.
-VBRK clkbrk 0 pulse(0 0 2.555u 4.945u 5n 45n 5u)
+VBRK clkbrk 0 pulse(0 0 2.555u 4.945u 45n 5n 5u)
 RCLK clk0 clk 10k
 VEN en0 0 pwl(0 0 50u {vdd})
 REN en0 en 10k
