@@ -174,7 +174,7 @@ def test_the_project_template_has_what_the_bench_alters():
     clock = next(line for line in lines if line.split()[0] == "VCLK")
     assert f"pulse({trim_bench.CLOCK_PULSE.format(vdd='{vdd}')})" in clock
     guard = next(line for line in lines if line.split()[0] == "VBRK")
-    assert guard.split()[3:] == ["pulse(0", "0", "2.555u", "4.945u", "5n", "45n", "5u)"]
+    assert guard.split()[3:] == ["pulse(0", "0", "2.555u", "4.945u", "45n", "5n", "5u)"]
     control = text[text.index(".control"):text.index(".endc")]
     assert "set xtrtol=7" in control and "tran" not in control.replace("xtrtol", "")
     assert all(f"v(t{bit})" in control for bit in range(5)) and "v(vref)" in control and "v(vdd)" in control

@@ -2,7 +2,7 @@
 * The sources carry the names and forms of benches/trim_live.sp, which meitra.trim_bench alters.
 VDD vdd 0 pwl(0 0 50u {vdd})
 VCLK clk0 0 pulse(0 {vdd} 2.5u 5n 5n 45n 5u)
-VBRK clkbrk 0 pulse(0 0 2.555u 4.945u 5n 45n 5u)
+VBRK clkbrk 0 pulse(0 0 2.555u 4.945u 45n 5n 5u)
 RCLK clk0 clk 10k
 CCLK clk 0 1p
 VEN en0 0 pwl(0 0 50u {vdd})
