@@ -23,8 +23,9 @@ VCLK clk0 0 pulse(0 {vdd} 2.5u 5n 5n 45n 5u)
 * Breakpoint guard (no signal): ngspice 45's pulse source can lose the breakpoint of its rise's end when
 * (time - TD) / PER rounds just below a whole number at a rise's start, and the step then runs over the edge
 * (design notes "ngspice's pulse source skips clock edges"). VBRK's corners fall on CLK's, its own period starting
-* at CLK's fall end, so CLK's rise start, rise end and fall start are breakpoints whatever CLK's source computes.
-VBRK clkbrk 0 pulse(0 0 2.555u 4.945u 5n 45n 5u)
+* at CLK's fall end, so CLK's rise start, rise end and fall start are breakpoints whatever CLK's source computes:
+* its rise (4.945 us) ends at CLK's rise start, its 5 ns high at CLK's rise end, its 45 ns fall at CLK's fall start.
+VBRK clkbrk 0 pulse(0 0 2.555u 4.945u 45n 5n 5u)
 RCLK clk0 clk 10k
 VEN en0 0 pwl(0 0 50u {vdd})
 REN en0 en 10k

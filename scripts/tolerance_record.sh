@@ -25,6 +25,7 @@ xtrtol7|method=gear reltol=1e-4|0.5u|7
 xtrtol7_tmax1u|method=gear reltol=1e-4|1u|7
 reltol3e-4_xtrtol7|method=gear reltol=3e-4|0.5u|7
 reltol1e-3_xtrtol7|method=gear reltol=1e-3|0.5u|7
+xtrtol10|method=gear reltol=1e-4|0.5u|10
 xtrtol14|method=gear reltol=1e-4|0.5u|14
 trap_xtrtol7|method=trap reltol=1e-4|0.5u|7
 trap_xtrtol10|method=trap reltol=1e-4|0.5u|10

@@ -824,6 +824,20 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
   here); a one-shot with no slow recovery (~6 points); the co-simulation (9 % of CPU); a start from a saved state
   instead of from zero in every run; and the stops, whose cause at a clock edge is still the lead to a cheaper setting.
 
+## Simulation cost, second cut (review R14)
+
+### The breakpoint guard missed CLK's rise end
+- Symptom: the guard VBRK that every whole-macro bench carries beside its CLK pulse, `pulse(0 0 2.555u 4.945u 5n 45n
+  5u)`, put its corners at 7.5, 7.545, 7.55 and 7.555 us of the first period (scratch deck with a 0 -> 1 copy of it,
+  its time points printed), where CLK's are at 7.5, 7.505, 7.55 and 7.555 us: CLK's rise end, the breakpoint that
+  ngspice's pulse source can lose, was not guarded, and a breakpoint 5 ns before CLK's fall start was added. In a
+  scratch deck of the clock driver with the macro's loads (the clkdrv record's circuit, steady's CLK) it cost 1 to 3
+  points a period (CLK source alone 52.6 with it, 49.7 without; the driver 124.0 and 122.9).
+- Cause: ngspice's pulse takes TD TR TF PW PER and runs rise, high (PW), fall (TF); the guard's TF and PW were swapped.
+- Fix: `pulse(0 0 2.555u 4.945u 45n 5n 5u)` in steady, line, supply_step, wake, trim_point and the en_cycle record:
+  corners at 7.5, 7.505, 7.55 and 7.555 us (the same printout), and the guard then costs no point (49.7 and 122.9,
+  as without it). Every whole-macro run before this fix ran with CLK's rise end unguarded.
+
 ## What the rest of step 2 and step 3 will find hard
 
 - Simulation cost is still the budget: ~130 points a period and ~3 CPU-minutes per simulated ms (R14 above); the
