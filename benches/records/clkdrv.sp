@@ -49,6 +49,10 @@ Vsup vdd 0 {vdd}
 * clock: the regular pulse train plus, in series, a step that rises exactly while the pulse at 141 us
 * falls (the sum stays at {vdd}) and falls at 143 us: CLK is held high from 141 to 143 us
 Vclkp clks clkm pulse(0 {vdd} 1u 5n 5n 50n 5u)
+* Breakpoint guard (no signal), as in the whole-macro benches: ngspice 45's pulse source can lose the breakpoint of
+* its rise's end; VBRK's corners fall on the pulse's own (its 4.94 us rise ends at CLK's rise start, its 5 ns high at
+* CLK's rise end, its 50 ns fall at CLK's fall start, its period at CLK's fall end).
+VBRK clkbrk 0 pulse(0 0 1.06u 4.94u 50n 5n 5u)
 Vstk clkm 0 pwl(0 0 141.055u 0 141.06u {vdd} 143u {vdd} 143.005u 0)
 Rclk clks clk 10k
 Ven ens 0 pwl(0 0 0.5u 0 0.505u {vdd} 153u {vdd} 153.005u 0 211u 0 211.005u {vdd})
