@@ -68,7 +68,7 @@ docs/records/unit_g_supply.txt: benches/records/unit_g.sp scripts/record_supply.
 	sh scripts/record_supply.sh $< > $@
 
 # The tolerance record (design review R14): the steady bench at tt under a tight setting, the present one and cheaper
-# candidates, each compared with the tight run (scripts/tolerance_record.sh; six 2.7 ms runs, two at a time).
+# candidates, each compared with the tight run (scripts/tolerance_record.sh; 2.7 ms runs, two at a time).
 tolerance:
 	bash scripts/tolerance_record.sh > docs/records/tolerance.txt
 

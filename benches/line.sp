@@ -13,8 +13,9 @@ MEITRA line: line sensitivity of V_ref over the supply range
 * Inputs: CLK 0 -> 1.2 V (the bench's clock source does not follow the supply), 5 ns edges, 50 ns high every 5 us,
 * through 10 kOhm; EN follows VDD through 10 kOhm; TRIM4..0 = 10000 through 10 kOhm each. VREF: 10 pA sink.
 * The macro is transistor level but for its sequencer (benches/seq_cosim.inc).
-* Solver as in the steady bench (its header; record docs/records/tolerance.txt): reltol 1e-4 from signoff/meitra.toml,
-* and `set xtrtol=7` before tran, so that the co-simulated sequencer's XSPICE elements leave trtol at ngspice's 7.
+* Solver as in the steady bench (its header; record docs/records/tolerance.txt): trapezoidal integration at reltol 1e-4
+* from signoff/meitra.toml, and `set xtrtol=10` before tran (without it the co-simulated sequencer's XSPICE elements
+* would lower trtol to 1 for the whole circuit).
 .include ../cells/net_ctat.spice
 .include ../cells/net_ptat.spice
 .include ../cells/net_ref.spice
@@ -45,7 +46,7 @@ RT0 t00 t0 10k
 XDUT vdd 0 en clk t4 t3 t2 t1 t0 vref ready meitra
 ILOAD vref 0 10p
 .control
-set xtrtol=7
+set xtrtol=10
 save v(vref) v(vdd) v(ready)
 tran 10n 6.3m 0 0.5u
 set wr_singlescale

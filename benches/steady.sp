@@ -9,25 +9,24 @@ MEITRA steady: V_ref, ripple and supply current of the whole macro
 * The macro runs at transistor level (core, OTA, networks, trim ladder, start-up, clock driver) but for its sequencer,
 * which runs as its RTL in Icarus (benches/seq_cosim.inc says why). VDD ramps from 0 V to the corner's supply in 50 us and EN follows it (so the run starts
 * from the all-zero state, with no DC operating point of a self-biased circuit to find); the macro wakes by itself
-* and runs 2.7 ms: READY rises at ~2.1 ms (the sequencer's 2 + 8 + 200 + 200 cycles), the measured window is the last
+* and runs 2.7 ms: READY rises at ~1.5 ms (the sequencer's 2 + 8 + 180 + 100 cycles after CORE_OK), the measured window is the last
 * 25 periods (2.575 to 2.7 ms), with the logic's clock stopped.
 * Inputs: CLK 0 -> VDD, 5 ns edges, 50 ns high every 5 us, through 10 kOhm; EN and TRIM4..0 through 10 kOhm each.
-*   steady.clk_na    the clock driver's share: the same mean current of a replica of the clock driver on its own
-*                    supply VDDK, driven by the same CLK and EN, with BOOST low and its loads as the kit's wire
-*                    capacitors (each net's estimated wire plus its switch or dummy gates: CKD 35 fF, CKD_B 25 fF,
-*                    CKX 12 fF, CKX_B 9 fF, CKL 20 fF); an estimate, not a probe inside the macro.
+* The clock driver's share of steady.idd_na is not simulated here: a replica of the clock driver on its own supply
+*   (44 MOS, ~17 % of this run's CPU; design notes, R14) gave it until commit 6f93ac3; the clkdrv record gives it
+*   with the macro's loads, READY high and BOOST low as in this window: idd_ready_na in docs/records/clkdrv.txt.
 *   steady.vgp_ripple_mv  max - min of V(VGP), the mirrors' gate line, over the same 25 periods: an upper bound of its
 *                    peak-to-peak excursion within one period (design review R12; architecture: <= 2 mV);
 *   steady.points_per_period  accepted transient time points in those 25 periods / 25 (the simulation-cost record,
 *                    design review R14); points_rise, points_high, points_fall, points_low split them by phase after
 *                    CLK's rising edge: 0 to 10 ns, 10 to 50 ns, 50 to 100 ns (CLK's fall), 100 ns to 5 us.
 * The figures are computed by meitra.post (period mean by trapezoidal integration over each whole period).
-* Solver: signoff/meitra.toml's method=gear reltol=1e-4, TMAX 0.5 us, and `set xtrtol=7` before tran: with any XSPICE
-* element (the co-simulated sequencer) ngspice would lower trtol from 7 to 1 for the whole circuit. Record
-* docs/records/tolerance.txt (this bench at tt against reltol 1e-5, TMAX 0.1 us, trtol 1): V_ref -0.017 mV, ripple
-* -0.2 %, idd +0.02 %, at 133 points a period. xtrtol 14 (110 points) and trap (96 to 104) met that comparison but
-* stopped supply_step; trap with xtrtol 14 failed it, as TMAX 1 us, reltol 3e-4 and 1e-3 did on earlier cells (design
-* notes).
+* Solver: signoff/meitra.toml's method=trap reltol=1e-4, TMAX 0.5 us, and `set xtrtol=10` before tran: with any XSPICE
+* element (the co-simulated sequencer) ngspice would lower trtol to 1 for the whole circuit. Record
+* docs/records/tolerance.txt (this bench at tt against gear, reltol 1e-5, TMAX 0.1 us, trtol 1, with the breakpoint guard
+* below): V_ref -0.008 mV, ripple -0.2 %, idd -0.02 % at 96 points a period, the cheapest setting that met the criterion
+* (gear xtrtol 7 and 10, trap xtrtol 7 met it at 104 to 132 points; gear and trap at xtrtol 14 missed V_ref by 0.051 and
+* 0.056 mV); supply_step at slow ran through on it (design notes, R14).
 .include ../cells/net_ctat.spice
 .include ../cells/net_ptat.spice
 .include ../cells/net_ref.spice
@@ -57,21 +56,13 @@ VT0 t00 0 0
 RT0 t00 t0 10k
 XDUT vdd 0 en clk t4 t3 t2 t1 t0 vref ready meitra
 ILOAD vref 0 10p
-* Replica of the clock driver for steady.clk_na.
-VDDK vddk 0 pwl(0 0 50u {vdd})
-XCKR clk en 0 vddk rckd rckdb rckx rckxb rckl vddk 0 clkdrv
-XRL1 rckd 0 cparasitic c=35f
-XRL2 rckdb 0 cparasitic c=25f
-XRL3 rckx 0 cparasitic c=12f
-XRL4 rckxb 0 cparasitic c=9f
-XRL5 rckl 0 cparasitic c=20f
 .control
-set xtrtol=7
-save v(vref) i(vdd) i(vddk) v(en) v(ready) v(xdut.boost) v(xdut.core_ok) v(xdut.vh) v(xdut.vgp)
+set xtrtol=10
+save v(vref) i(vdd) v(en) v(ready) v(xdut.boost) v(xdut.core_ok) v(xdut.vh) v(xdut.vgp)
 tran 10n 2.7m 0 0.5u
 set wr_singlescale
 set wr_vecnames
-wrdata steady.dat v(vref) i(vdd) i(vddk)
+wrdata steady.dat v(vref) i(vdd)
 meas tran vgp_hi max v(xdut.vgp) from=2.575m to=2.7m
 meas tran vgp_lo min v(xdut.vgp) from=2.575m to=2.7m
 let vgp_ripple_mv = (vgp_hi - vgp_lo)*1000

@@ -9,8 +9,9 @@ MEITRA supply_step: ringing of V_ref after a 50 mV supply step
 * How: VDD (with EN) ramps to the corner's supply in 50 us, the macro wakes, the first edge comes at 2.7 ms (after READY),
 * the second at 3.75 ms, and the run ends at 4.8 ms. CLK, EN and TRIM through 10 kOhm as in the steady bench; VREF loaded
 * by 2 pF and 10 pA. The macro is transistor level but for its sequencer (benches/seq_cosim.inc).
-* Solver as in the steady bench (its header; record docs/records/tolerance.txt): reltol 1e-4 from signoff/meitra.toml,
-* and `set xtrtol=7` before tran, so that the co-simulated sequencer's XSPICE elements leave trtol at ngspice's 7.
+* Solver as in the steady bench (its header; record docs/records/tolerance.txt): trapezoidal integration at reltol 1e-4
+* from signoff/meitra.toml, and `set xtrtol=10` before tran (without it the co-simulated sequencer's XSPICE elements
+* would lower trtol to 1 for the whole circuit).
 .include ../cells/net_ctat.spice
 .include ../cells/net_ptat.spice
 .include ../cells/net_ref.spice
@@ -43,7 +44,7 @@ XDUT vdd 0 en clk t4 t3 t2 t1 t0 vref ready meitra
 CLOAD vref 0 2p
 ILOAD vref 0 10p
 .control
-set xtrtol=7
+set xtrtol=10
 save v(vref) v(vdd)
 tran 10n 4.8m 0 0.5u
 set wr_singlescale

@@ -6,8 +6,9 @@ MEITRA trim point: V_ref at one trim code and one supply (run by meitra.trim_ben
 * of a 2.7 ms run that wakes from zero (VDD and EN ramp in 50 us), VREF loaded by 10 pA, at the temperature the
 * header or the command bench sets (meitra.trim_bench: the corner's; meitra.tempco_bench: 27 C, then 0 to 70 C).
 * The trim pins come from tcode's bits, through 10 kOhm each. The macro is transistor level but for its sequencer.
-* Solver as in the steady bench (its header; record docs/records/tolerance.txt): reltol 1e-4 from signoff/meitra.toml,
-* and `set xtrtol=7` before tran, so that the co-simulated sequencer's XSPICE elements leave trtol at ngspice's 7.
+* Solver as in the steady bench (its header; record docs/records/tolerance.txt): trapezoidal integration at reltol 1e-4
+* from signoff/meitra.toml, and `set xtrtol=10` before tran (without it the co-simulated sequencer's XSPICE elements
+* would lower trtol to 1 for the whole circuit).
 .include $ROOT/cells/net_ctat.spice
 .include $ROOT/cells/net_ptat.spice
 .include $ROOT/cells/net_ref.spice
@@ -38,7 +39,7 @@ RT0 t00 t0 10k
 XDUT vdd 0 en clk t4 t3 t2 t1 t0 vref ready meitra
 ILOAD vref 0 10p
 .control
-set xtrtol=7
+set xtrtol=10
 save v(vref)
 tran 10n 2.7m 0 0.5u
 meas tran vref_avg avg v(vref) from=2.575m to=2.7m

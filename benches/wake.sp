@@ -9,8 +9,9 @@ MEITRA wake: settling of V_ref after enable or power-up
 * VREF loaded by 2 pF and 10 pA; CLK (0 -> corner's supply, 5 ns edges, 50 ns high every 5 us) through 10 kOhm; EN
 * through 10 kOhm; code 16. The macro is transistor level but for its sequencer (benches/seq_cosim.inc).
 * ramp = 10 us runs with a 0.2 us maximum step: at 0.5 us ngspice stopped on Q1 during so fast a ramp (design notes).
-* Solver as in the steady bench (its header; record docs/records/tolerance.txt): reltol 1e-4 from signoff/meitra.toml,
-* and `set xtrtol=7` before tran, so that the co-simulated sequencer's XSPICE elements leave trtol at ngspice's 7.
+* Solver as in the steady bench (its header; record docs/records/tolerance.txt): trapezoidal integration at reltol 1e-4
+* from signoff/meitra.toml, and `set xtrtol=10` before tran (without it the co-simulated sequencer's XSPICE elements
+* would lower trtol to 1 for the whole circuit).
 .include ../cells/net_ctat.spice
 .include ../cells/net_ptat.spice
 .include ../cells/net_ref.spice
@@ -46,7 +47,7 @@ XDUT vdd 0 en clk t4 t3 t2 t1 t0 vref ready meitra
 CLOAD vref 0 2p
 ILOAD vref 0 10p
 .control
-set xtrtol=7
+set xtrtol=10
 save v(vref) v(vdd) v(en) v(xdut.boost) v(ready)
 if rampv < 1e-4
   tran 10n $&tend 0 0.2u

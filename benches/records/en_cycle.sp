@@ -45,7 +45,7 @@ XDUT vdd 0 en clk t4 t3 t2 t1 t0 vref ready meitra
 CLOAD vref 0 2p
 ILOAD vref 0 10p
 .control
-set xtrtol=7
+set xtrtol=10
 save v(vref) v(ready) v(en) v(xdut.core_ok)
 tran 10n $&t_end 0 0.5u
 meas tran vref_before avg v(vref) from=$&t_b to=$&ta
