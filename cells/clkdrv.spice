@@ -31,7 +31,7 @@
 *   tt (1.2 V, 27 C): VDD current 24.2 nA with BOOST low, 29.5 nA with BOOST high, 20.4 nA with READY high,
 *   0.26 nA with EN low; CKD 55.9 ns wide for a CLK pulse 55 ns wide at half swing, 81.0 ns with CLK held
 *   high; CKD rise 0.94 ns, fall 0.84 ns; CKD_B falling 0.10 ns before CKD rises. Time points a clock
-*   period at the macro's tolerances (gear, reltol 1e-4, trtol 7, as the whole-macro decks' xtrtol 7 sets it) 119,
+*   period at gear, reltol 1e-4, trtol 7 (the whole-macro decks run trap at xtrtol 10: ~93 there, scratch run) 119,
 *   CPU of that 280 us transient 10.7 s (CPU time moves with the machine's load). Where they go (scratch runs of
 *   this bench, tt): the CLK source alone into 5 fF 46, two inverters driving CKD 87, the whole cell without the
 *   one-shot 104: each loaded transition costs ~15 to 20 points whatever its speed, and faster or slower output

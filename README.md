@@ -40,12 +40,12 @@ whole-circuit benches run the sequencer as its RTL in Icarus (see `benches/seq_c
 | vref_typ: V_ref at code 16 | 485 to 515 mV | 502.20 mV | (520.77 mV, not judged) | (500.00 mV, not judged) | met |
 | vref_trimmable | 460 to 540 mV | 502.20 mV | 520.77 mV | 500.00 mV | met |
 | ripple | <= 5 mV pp | 0.79 mV | 0.46 mV | 1.55 mV | met |
-| supply_current | <= 220 nA | 169.5 nA (clock driver 21.4 nA, replica) | (147.8 nA) | (227.2 nA, not judged) | met |
+| supply_current | <= 220 nA | 169.5 nA (clock driver 20.4 nA: record clkdrv, idd_ready_na) | (147.8 nA) | (227.2 nA, not judged) | met |
 | phase_margin | >= 50 deg | 76.3 deg | 77.4 deg | 72.7 deg | met |
-| supply_step: ring count | <= 2 | 0 | no figure: ngspice stopped at 4.6425 ms (R14) | 1 | open (pending) |
+| supply_step: ring count | <= 2 | 0 | 0 (signoff sim, trap xtrtol 10; stopped at 4.6425 ms in that CI run, gear xtrtol 7) | 1 | open (pending) |
 | line (settled 1.8 ms plateaus) | <= 1 %/V | 7.32 %/V (508.75 / 502.25 / 499.91 mV at 1.08 / 1.2 / 1.32 V) | no figure: stopped at 2.4225 ms (R14) | 1.73 %/V | open (missed) |
 | VGP ripple (review R12, target <= 2 mV) | | 0.27 mV | 0.10 mV | 0.75 mV | |
-| points a period (R14, target <= 80) | | 133 | 127 | 131 | |
+| points a period (R14, target <= 80; cost record, trap xtrtol 10, after that CI run) | | 93 (97 CPU-s per simulated ms) | 90 (94) | 90 (101) | |
 | wake (benches/long.toml, not in CI) | <= 3 ms | 0.855 / 1.28 / 1.37 / 1.36 ms (1 ms ramp; 10 us; 10 us, EN at 1.5 ms; 1 ms, EN at 1.5 ms) | 1.365 ms (10 us); 1 ms ramp stopped (R14) | not run | open |
 | tc (tempco, benches/long.toml, not in CI) | <= 100 ppm/C | 29.5 ppm/C at code 16 | no figure: 4 of 8 runs stopped (R14) | 30.9 ppm/C at code 17 | open |
 | trimmed (trim, benches/long.toml, not in CI) | <= 2.5 mV | 8.75 mV without mismatch (the line) | | | open |
@@ -93,6 +93,6 @@ Python packages, prints `signoff/pending` and runs `make test`, and prints its w
 clock driver, the trim step table with the tester's step tables, the boost path, VGP's ripple);
 `make cost` the simulation-cost record (steady at each corner: CPU s per simulated ms, points a period and where they sit); `make tolerance` the
 solver-tolerance record (steady at tt under a tight setting, the present one and cheaper candidates, docs/records/tolerance.txt,
-from which the whole-macro decks' `set xtrtol=7` comes); `signoff sim benches/long.toml BENCH --corner tt` runs one of the benches that are
+from which signoff/meitra.toml's trapezoidal integration and the whole-macro decks' `set xtrtol=10` come); `signoff sim benches/long.toml BENCH --corner tt` runs one of the benches that are
 not yet in CI (wake, tempco, trim); `make macro-records` the whole-macro records of a stopped clock (R9) and of EN
 off and on again (R7); `make unit-supply` the unit record over the supply (R21).

@@ -826,7 +826,11 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
 
 ## Simulation cost, second cut (review R14)
 
-### The breakpoint guard missed CLK's rise end
+### ngspice's pulse source skips clock edges; the guard missed CLK's rise end
+- Background (commit bb93d57, the benches' comments): ngspice 45's pulse source can lose the breakpoint of its rise's end
+  when (time - TD) / PER rounds just below a whole number at a rise's start; the step then runs over the whole edge, the
+  R14 stop's first link ("The stops at CLK edges" above). Every whole-macro bench got a guard source VBRK whose corners
+  were to fall on CLK's, so that those breakpoints are set whatever CLK's source computes.
 - Symptom: the guard VBRK that every whole-macro bench carries beside its CLK pulse, `pulse(0 0 2.555u 4.945u 5n 45n
   5u)`, put its corners at 7.5, 7.545, 7.55 and 7.555 us of the first period (scratch deck with a 0 -> 1 copy of it,
   its time points printed), where CLK's are at 7.5, 7.505, 7.55 and 7.555 us: CLK's rise end, the breakpoint that
@@ -837,6 +841,94 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
 - Fix: `pulse(0 0 2.555u 4.945u 45n 5n 5u)` in steady, line, supply_step, wake, trim_point and the en_cycle record:
   corners at 7.5, 7.505, 7.55 and 7.555 us (the same printout), and the guard then costs no point (49.7 and 122.9,
   as without it). Every whole-macro run before this fix ran with CLK's rise end unguarded.
+
+### R14: the tolerances again, with the guard: trapezoidal integration at xtrtol 10
+- Symptom: gear at xtrtol 7 (132 points a period, ~185 CPU-s per simulated ms) was kept because xtrtol 14 and trap, which
+  met the tolerance record, each stopped supply_step at a CLK rising edge (entry "R14: where a period's points go"); those
+  runs had no guard, and the guard added since did not guard CLK's rise end (entry above).
+- Record remade on this tree with the mended guard (docs/records/tolerance.txt, scripts/tolerance_record.sh, one run at a
+  time; gear xtrtol 10 added to its settings). Tight run (gear, reltol 1e-5, TMAX 0.1 us, trtol 1): 502.2171 mV, 0.7909 mV
+  ripple, 169.42 nA, 481 points a period (the previous record's tight run, without any guard: 502.2893 mV). Against it:
+
+  | setting | points a period | CPU s (2.7 ms) | dV_ref mV | d ripple % | d idd % | criterion |
+  |---|---|---|---|---|---|---|
+  | gear xtrtol 7 | 132.0 | 498 | -0.031 | -0.2 | +0.02 | meets |
+  | gear xtrtol 10 | 119.0 | 440 | -0.030 | -0.2 | +0.01 | meets |
+  | gear xtrtol 14 | 110.0 | 412 | -0.051 | -0.2 | +0.03 | fails (V_ref) |
+  | trap xtrtol 7 | 104.0 | 389 | -0.027 | -0.0 | +0.09 | meets |
+  | trap xtrtol 10 | 96.0 | 338 | -0.008 | -0.2 | -0.02 | meets |
+  | trap xtrtol 14 | 85.0 | 315 | +0.056 | -0.1 | +0.00 | fails (V_ref) |
+
+  None stopped. gear xtrtol 14 met the previous record (+0.031 mV) and misses this one by 1 uV: the criterion's 0.05 mV is
+  near the reltol 1e-4 runs' own error (-0.03 mV at xtrtol 7), so neighbouring settings are not ordered by it.
+- Then supply_step at slow, the run that stopped before (4.6425 ms with gear xtrtol 7, the xtrtol 14 run at 3.4125 ms),
+  with the cheapest setting that met it, trap xtrtol 10 (signoff sim of a copy of the deck and configuration with that
+  setting, build/runs): ran through 4.8 ms, ring_up 0, ring_down 0, ring count 0 (limit 2), 449 CPU-s (94 CPU-s per
+  simulated ms).
+- Fix: `options = "method=trap reltol=1e-4"` in signoff/meitra.toml and `set xtrtol=10` in every whole-macro deck (steady,
+  line, supply_step, wake, trim_point, the records en_cycle and stuck_clock). Chosen by the record; one supply_step run
+  at slow is not a count of stops: line, wake and tempco have not run on it yet.
+
+### The clock driver: where its points go, and the cheaper drivers tried (none kept)
+- Symptom: the macro's points are nearly all the clock driver's: the steady bench at tt without its replica, 0.6 ms scratch
+  copy with PRE = SETTLE = 20 (gear xtrtol 7): 128 points a period (0-10 ns 45, 10-50 ns 10, 50-100 ns 52, 0.1-5 us 21);
+  the clock driver alone with the macro's loads and steady's CLK (scratch copy of the clkdrv record's circuit, tt, gear,
+  trtol 7): 122.9 (40 / 10 / 49 / 24); the CLK source alone into 5 fF 49.7 (13 / 3 / 20 / 14).
+- Cause, by parts of the cell (same scratch bench, points a period): a NAND2 and one inverter driving CKD's load 90.7, of
+  which CKD's 25 fF wire capacitor holds 25 (65.6 without it: ngspice's truncation test holds each capacitor to reltol x
+  max(|q|, chgtol), chgtol 10 fC, so the switch gates, each below 10 fC, cost little and a 30 fC wire load the full
+  ~20 points an edge); the whole cell without the one-shot 107.9 (without CKD_B -8, without CKL -2, without the BOOST
+  outputs and latch -1); the one-shot +15 (its line filling during the pulse +7, us refilling and m, l1, l2 draining
+  after it +7). With trap and trtol 10 the same bench gives 45.7 / 70.7 / 81.5 / 92.7 (source, CKD only, no one-shot,
+  whole cell). Per transition the cost is set by the shape, not the speed, and by whether the steps have grown again
+  before the source's next corner (each corner cuts the step to a tenth of the last one).
+- Tried (scratch, points a period at gear trtol 7 against the cell's 122.9, stuck-clock width at tt): the one-shot
+  - with resets on m, l1 and l2 (gate ckn): 126.2 (91.9 ns); on l2 only 128.9;
+  - without its upper half, XSW from VDD into 3, 4 or 5 line devices, with or without resets: 128.1 to 153 (the pulse
+    clipped at 44 to 47 ns with 3 devices; 77 to 103 ns with 4 or 5), 0.4 to 2.5 nA more;
+  - one long PMOS (L 10 um) as a current source into a 37 fF capacitor, reset by ckn: 150.6, 41 ns, 35 nA (strong
+    inversion gives ~0.5 uA: an 85 ns limit would need ~70 fF and ~5 nA);
+  - mirrored, an NMOS line discharging tx from VDD, switched and precharged by CLK itself (no ckn, no detector, 7
+    devices fewer): 135.9, clipped at 54 ns, 32 nA;
+  - lines of 1 + 2, 2 + 2 and 1 + 3 devices (L 8 to 10 um): 124.9, 121.9, 124.9 (69.5, 71.7, 84.8 ns);
+  - and the outputs: input PMOS at L 0.13 um 123.9; CKD's devices W 0.3 um 124.9; five sizings of b and CKD_B's driver
+    (CKD_B edges 0.37 to 1.16 ns, skew -0.18 to +0.15 ns) 126.9 to 130.9; CKD_B taken from node a directly (saves
+    two devices) +3 against +8 but with CKD_B ~1 ns ahead of CKD at both edges, which moves the units' fixed charge (R4,
+    R21), not pursued.
+- Fix: none; cells/clkdrv.spice is unchanged. No variant kept every function of the record (pulse width, stuck limit
+  <= ~100 ns, READY gate, BOOST latch, CKL) at its current and cost fewer points. What is left for the cell: a stuck-
+  clock timer whose nodes neither fill with curvature during a normal pulse nor recover after it (the line's two +7),
+  at ~3 nA; CKD_B switching with CKD's shape as well as its time (+8). Not taken: splitting a wire load into pieces
+  below chgtol would pass the truncation test with fewer points, a looser tolerance under another name.
+
+### The steady bench's clock-driver replica removed
+- Symptom: 44 of the steady run's ~270 MOS were a replica of the clock driver on its own supply, there only to print
+  steady.clk_na; its transitions, at moments a little apart from the macro's driver's, added points.
+- Measured (scratch 0.6 ms copy, tt, gear xtrtol 7): with it 132 points a period, 112 CPU-s; without 128 points, 89
+  CPU-s (-21 %); V_ref 551.26 / 551.24 mV, idd 170.59 / 170.60 nA (the copy stops before V_ref settles; the figures
+  only compare).
+- Fix: the replica is gone from benches/steady.sp. The clock driver's share is printed by the clkdrv record
+  (docs/records/clkdrv.txt, `make records`): idd_ready_na, READY high and BOOST low as in steady's window, with the
+  macro's loads: 20.4 / 17.5 / 31.2 nA at tt / slow / fast (the replica printed 21.4 / 19.1 / 31.5 nA with its loads
+  as plain capacitors). README's supply-current row quotes it.
+
+### R14: the cost record on trap xtrtol 10, without the replica
+- Record docs/records/cost.txt remade (`make cost`: steady by signoff sim at each corner, extracted core, all three ran
+  through 2.7 ms; the previous record, gear xtrtol 7 with the replica, in brackets):
+
+  | corner | CPU s (2.7 ms) | CPU s per simulated ms | points a period | 0-10 ns | 10-50 ns | 50-100 ns | 0.1-5 us | vref_mv | ripple_mv | idd_na | vgp_ripple_mv |
+  |---|---|---|---|---|---|---|---|---|---|---|---|
+  | tt | 263 (508) | 97.4 (188) | 93 (132.8) | 32.6 | 7.5 | 35.5 | 17.4 | 502.20 (502.27) | 0.789 | 169.38 | 0.27 |
+  | slow | 253 (485) | 93.7 (180) | 90 (127.0) | 30.6 | 7.5 | 35.5 | 16.4 | 520.80 (520.59) | 0.456 | 147.97 | 0.10 |
+  | fast | 273 (511) | 101.1 (189) | 90 (130.7) | 30.6 | 7.5 | 34.5 | 17.4 | 500.07 (500.07) | 1.558 | 227.46 | 0.75 |
+
+  Ripple, idd and VGP's ripple equal the previous record's within 1 %; the supply current is met at tt (169.4 nA
+  against 220). The scripts now print ripple and idd too. CPU moves by +-10 % with the machine's load.
+- Left: 90 to 93 points a period against 80 and 94 to 101 CPU-s per simulated ms against 60 (architecture section 9).
+  At this setting the CLK source alone costs ~46 points (clock driver bench above), CKD's two loaded edges ~25, the
+  one-shot ~11, CKD_B, CKL and the BOOST outputs ~11: the leads are a one-shot with no curved fill and no recovery,
+  CKD_B switching with CKD's shape, the co-simulation (~9 % of CPU), and a start from a saved state instead of from
+  zero in every run (the steady run spends 1.5 of its 2.7 ms waking).
 
 ## What the rest of step 2 and step 3 will find hard
 

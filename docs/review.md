@@ -9,7 +9,7 @@ means a record bench under `benches/records/` whose table is made by `make recor
 | Id | Finding (short) | Covered by | State |
 |---|---|---|---|
 | R1 | TC: the kit's VBE slope (-1.7 mV/K) sets n_p/n_c, not the textbook one | record `vbe` (VBE(T), dVBE(T) at the core's currents, tt/slow/fast); n_p chosen from a DC temperature sweep of the loop (design notes); row `tc` (command bench `tempco`, meitra/tempco_bench.py) | record taken; `tempco` built, not yet run nor in CI (pending: too long for CI at the present cost) |
-| R2 | Supply current: the clock driver's share | row `supply_current` (`steady.idd_na`, tt); the steady bench prints `clk_na`, a replica clock driver on its own supply; record `clkdrv` (current at tt, slow, fast) | in CI |
+| R2 | Supply current: the clock driver's share | row `supply_current` (`steady.idd_na`, tt); record `clkdrv` (current at tt, slow, fast; idd_ready_na is the share in steady's window: 20.4 / 17.5 / 31.2 nA); the steady bench's replica clock driver (`clk_na`) is gone, 17 to 21 % of its CPU (design notes) | in CI (row); record taken |
 | R3 | Phase margin and supply steps: composite B/E2 pole, Miller capacitor, second pole | rows `phase_margin` (`benches/loop.sp`, .ac by double injection, every corner) and `supply_step` (`benches/supply_step.sp`, every corner) | in CI |
 | R4 | Fixed per-switch terms (leakage, charge) do not cancel | record `unit_g` (averaged conductance at 73 mV, 0.5 V, 0.58 V; tt/slow/fast); rows `tc`, `line` | record taken: 1.0 % at tt, 2.2 % at fast against the plan's 0.2 % (open, design notes); `line` in CI; `tc` pending |
 | R5 | Wake at slow: precharge too short, C_F and C_load left out of the slow pole | row `wake` (`benches/wake.sp`: settle_ms, pre_err_pct at BOOST's fall, ready_ms); a run at codes 0, 16 and 31 | `wake` bench written, not yet in CI (pending); the code-0/16/31 run is not built yet (waits for the wake bench in CI) |
@@ -21,7 +21,7 @@ means a record bench under `benches/records/` whose table is made by `make recor
 | R11 | Period mean vs the current-setting voltage; rectification at A | no network at A; C_B/C_E2 = I_C/I_P; row `model_agreement` | not built yet: the model (step 3) |
 | R12 | VGP kicked ~62 mV at every clock pulse by the OTA's duty-cycled sink | the sink is a cascode into a unit behind its own hold capacitor and rhigh (`cells/ota.spice`); the sense node has no switched element (`cells/startup.spice`); record deck `vgp_quiet` (analog part, source clocks, each corner; `make records`); the steady bench prints vgp_ripple_mv (row steady, every corner) | fixed: 0.27 / 0.10 / 0.76 mV at tt / slow / fast against 2 mV in the CI run of 05f0ff0 (steady); earlier 0.31 / 0.12 / 0.85 mV (record deck runs, design notes; its table is not regenerated in docs/records yet) |
 | R13 | Slew-limited start: V_ref 10 % low at BOOST's fall | the kick leaves the Miller capacitor at its operating voltage (the OTA's second stage at the mirror's density), a boost mirror of six core units (kb = 3.000), boost strips sized for the hand-over, PRE 180 and SETTLE 100 (design notes); record `wake_analog` (analog part, source clocks; docs/records/wake_analog.txt); row `wake` | analog record: within 1 % at 1.11 / 1.27 / 1.06 ms, precharge error +1.0 / -0.3 / +1.7 % at tt / slow / fast (10 us ramp); the 1 ms ramp at slow 6.3 % low at BOOST's fall (open); the whole-macro wake bench (signoff sim of benches/long.toml, schematic, cells of 1c49e5c): tt within 1 % at 0.855 / 1.28 / 1.37 / 1.36 ms (1 ms ramp, 10 us ramp, 10 us with EN at 1.5 ms, 1 ms with EN at 1.5 ms), pre_err +1.07 to +1.15 %; slow 10 us ramp 1.365 ms, +0.68 %; slow 1 ms ramp stopped (R14) |
-| R14 | Stops at clock edges; ~325 points a period, ~6 CPU-min per simulated ms | stops: traced to stack and logic nodes with no capacitance of their own, cured by 1 fF estimated wire loads on every internal node (design notes; steady at tt, slow and fast by `signoff run` in CI); cost: the clock driver with fewer stages, tolerances from a recorded comparison with a tight run (`make tolerance`, docs/records/tolerance.txt): `set xtrtol=7` in every whole-macro deck (trtol 7 instead of XSPICE's 1; rerun on the present cells, where xtrtol 14 and trapezoidal integration also met it but each stopped supply_step); simulation-cost record `make cost` (docs/records/cost.txt, now with the points split by phase: the CLK source's corners ~46 and each loaded clock edge ~15 to 20 at any edge speed, design notes); `.ci/run` prints the sign-off's wall and CPU time | stops rarer, not proven gone (the output-mirror fault still stops once, signoff/pending); cost above its target: ~130 points a period, ~180 to 200 CPU-s per simulated ms (signoff/pending); the stops that remain traced (scratch instrumentation, design notes 'The stops at CLK edges'): a CLK edge skipped by the step control, a Newton run-away to NaN in the kit's Verilog-A models, the NaN kept at every smaller step; not cured |
+| R14 | Stops at clock edges; ~325 points a period, ~6 CPU-min per simulated ms | stops: traced to stack and logic nodes with no capacitance of their own, cured by 1 fF estimated wire loads on every internal node (design notes; steady at tt, slow and fast by `signoff run` in CI); cost: the clock driver with fewer stages, tolerances from a recorded comparison with a tight run (`make tolerance`, docs/records/tolerance.txt, remade with the benches' breakpoint guard, whose corners were mended to CLK's own): trapezoidal integration and `set xtrtol=10` in every whole-macro deck, the cheapest setting that met it (supply_step at slow ran through on it); simulation-cost record `make cost` (docs/records/cost.txt, now with the points split by phase: the CLK source's corners ~46 and each loaded clock edge ~15 to 20 at any edge speed, design notes); `.ci/run` prints the sign-off's wall and CPU time | stops rarer, not proven gone (the output-mirror fault still stops once, signoff/pending); cost above its target: 90 to 93 points a period, 94 to 101 CPU-s per simulated ms (cost record; signoff/pending); the clock driver's variants tried did not cost fewer points (design notes); the stops that remain traced (scratch instrumentation, design notes 'The stops at CLK edges'): a CLK edge skipped by the step control, a Newton run-away to NaN in the kit's Verilog-A models, the NaN kept at every smaller step; not cured |
 | R15 | The wake post read `v(boost)`, the deck wrote `v(xdut.boost)` | meitra.meas.wake reads the deck's own column; tests/test_meas.py; the wake bench run end to end at tt at all four conditions and at slow (10 us ramp) on the present cells (pending row wake) | post fixed and tested; wake not in CI (its 12 runs exceed the budget, R14; pending) |
 | R16 | Loop bench's networks at R/duty, not the unit's averaged conductance | benches/loop.sp takes mavg from the unit record at each corner; prints idd_op_na (analog current) beside the transient's (record `vgp_quiet`: within 1.2 % at every corner) | in CI (row phase_margin); the loop's systematic offset V(A) - V(B) (vab_mv, 0.7 to 1.8 mV) and its share of the corner spread and TC: design notes (~29 ppm/C at the slow process) |
 | R17 | The sequencer's leakage after READY | power-down of the logic after READY (step 3) | not built yet (step 3) |
