@@ -42,7 +42,7 @@ whole-circuit benches run the sequencer as its RTL in Icarus (see `benches/seq_c
 | ripple | <= 5 mV pp | 0.79 mV | 0.46 mV | 1.55 mV | met |
 | supply_current | <= 220 nA | 169.5 nA (clock driver 20.4 nA: record clkdrv, idd_ready_na) | (147.8 nA) | (227.2 nA, not judged) | met |
 | phase_margin | >= 50 deg | 76.3 deg | 77.4 deg | 72.7 deg | met |
-| supply_step: ring count | <= 2 | 0 | 0 (signoff sim, trap xtrtol 10; stopped at 4.6425 ms in that CI run, gear xtrtol 7) | 1 | open (pending) |
+| supply_step: ring count | <= 2 | 0 | 0 | 1 | met (signoff sim of commit 851e1c0, trap xtrtol 10: 0 / 0 / 1; in that CI run slow stopped at 4.6425 ms, gear xtrtol 7) |
 | line (settled 1.8 ms plateaus) | <= 1 %/V | 7.32 %/V (508.75 / 502.25 / 499.91 mV at 1.08 / 1.2 / 1.32 V) | no figure: stopped at 2.4225 ms (R14) | 1.73 %/V | open (missed) |
 | VGP ripple (review R12, target <= 2 mV) | | 0.27 mV | 0.10 mV | 0.75 mV | |
 | points a period (R14, target <= 80; cost record, trap xtrtol 10, after that CI run) | | 93 (97 CPU-s per simulated ms) | 90 (94) | 90 (101) | |

@@ -869,6 +869,10 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
   line, supply_step, wake, trim_point, the records en_cycle and stuck_clock). Chosen by the record; one supply_step run
   at slow is not a count of stops: line, wake and tempco have not run on it yet.
 
+- On the committed tree (commit 851e1c0: this setting, steady without its replica), `signoff sim signoff/meitra.toml
+  supply_step` at every corner ran through 4.8 ms: ring count 0 / 0 / 1 at tt / slow / fast (limit 2), 514 / 482 / 490
+  CPU-s (two runs at a time), so the row leaves signoff/pending; each CI run is still a further sample of the stops.
+
 ### The clock driver: where its points go, and the cheaper drivers tried (none kept)
 - Symptom: the macro's points are nearly all the clock driver's: the steady bench at tt without its replica, 0.6 ms scratch
   copy with PRE = SETTLE = 20 (gear xtrtol 7): 128 points a period (0-10 ns 45, 10-50 ns 10, 50-100 ns 52, 0.1-5 us 21);
