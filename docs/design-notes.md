@@ -868,7 +868,6 @@ extracts it and simulates the extracted core in place of cells/core.spice, the o
 - Fix: `options = "method=trap reltol=1e-4"` in signoff/meitra.toml and `set xtrtol=10` in every whole-macro deck (steady,
   line, supply_step, wake, trim_point, the records en_cycle and stuck_clock). Chosen by the record; one supply_step run
   at slow is not a count of stops: line, wake and tempco have not run on it yet.
-
 - On the committed tree (commit 851e1c0: this setting, steady without its replica), `signoff sim signoff/meitra.toml
   supply_step` at every corner ran through 4.8 ms: ring count 0 / 0 / 1 at tt / slow / fast (limit 2), 514 / 482 / 490
   CPU-s (two runs at a time), so the row leaves signoff/pending; each CI run is still a further sample of the stops.
