@@ -13,9 +13,9 @@ MEITRA live trim: one part trimmed in one transient (meitra.trim_bench drives it
 * the ones its readings check: V(VREF), the supply and the trim pins.
 * VREF loaded by 10 pA, at the temperature the header sets (the corner's). The macro is transistor level but for its
 * sequencer.
-* Solver as in the steady bench (its header; record docs/records/tolerance.txt): reltol 1e-4 from signoff/meitra.toml,
-* TMAX 0.5 us, and `set xtrtol=7` before tran, so that the co-simulated sequencer's XSPICE elements leave trtol at
-* ngspice's 7.
+* Solver as in the steady bench (its header; record docs/records/tolerance.txt): trapezoidal integration at reltol 1e-4
+* from signoff/meitra.toml, TMAX 0.5 us, and `set xtrtol=10` before tran (without it the co-simulated sequencer's
+* XSPICE elements would lower trtol to 1 for the whole circuit).
 .include $ROOT/cells/net_ctat.spice
 .include $ROOT/cells/net_ptat.spice
 .include $ROOT/cells/net_ref.spice
@@ -45,7 +45,7 @@ RT0 t00 t0 10k
 XDUT vdd 0 en clk t4 t3 t2 t1 t0 vref ready meitra
 ILOAD vref 0 10p
 .control
-set xtrtol=7
+set xtrtol=10
 save v(vref) v(vdd) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

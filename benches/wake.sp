@@ -9,8 +9,9 @@ MEITRA wake: settling of V_ref after enable or power-up
 * VREF loaded by 2 pF and 10 pA; CLK (0 -> corner's supply, 5 ns edges, 50 ns high every 5 us) through 10 kOhm; EN
 * through 10 kOhm; code 16. The macro is transistor level but for its sequencer (benches/seq_cosim.inc).
 * ramp = 10 us runs with a 0.2 us maximum step: at 0.5 us ngspice stopped on Q1 during so fast a ramp (design notes).
-* Solver as in the steady bench (its header; record docs/records/tolerance.txt): reltol 1e-4 from signoff/meitra.toml,
-* and `set xtrtol=7` before tran, so that the co-simulated sequencer's XSPICE elements leave trtol at ngspice's 7.
+* Solver as in the steady bench (its header; record docs/records/tolerance.txt): trapezoidal integration at reltol 1e-4
+* from signoff/meitra.toml, and `set xtrtol=10` before tran (without it the co-simulated sequencer's XSPICE elements
+* would lower trtol to 1 for the whole circuit).
 .include ../cells/net_ctat.spice
 .include ../cells/net_ptat.spice
 .include ../cells/net_ref.spice
@@ -26,7 +27,8 @@ VCLK clk0 0 pulse(0 {vdd} 2.5u 5n 5n 45n 5u)
 * Breakpoint guard (no signal): ngspice 45's pulse source can lose the breakpoint of its rise's end when
 * (time - TD) / PER rounds just below a whole number at a rise's start, and the step then runs over the edge
 * (design notes "ngspice's pulse source skips clock edges"). VBRK's corners fall on CLK's, its own period starting
-* at CLK's fall end, so CLK's rise start, rise end and fall start are breakpoints whatever CLK's source computes.
+* at CLK's fall end, so CLK's rise start, rise end and fall start are breakpoints whatever CLK's source computes:
+* its rise (4.945 us) ends at CLK's rise start, its 5 ns high at CLK's rise end, its 45 ns fall at CLK's fall start.
 VBRK clkbrk 0 pulse(0 0 2.555u 4.945u 45n 5n 5u)
 RCLK clk0 clk 10k
 VEN en0 0 pwl(0 0 {en_at > 0 ? en_at : ramp} {en_at > 0 ? 0 : vdd} {en_at > 0 ? en_at + 5n : ramp + 5n} {vdd})
@@ -45,7 +47,7 @@ XDUT vdd 0 en clk t4 t3 t2 t1 t0 vref ready meitra
 CLOAD vref 0 2p
 ILOAD vref 0 10p
 .control
-set xtrtol=7
+set xtrtol=10
 save v(vref) v(vdd) v(en) v(xdut.boost) v(ready)
 if rampv < 1e-4
   tran 10n $&tend 0 0.2u

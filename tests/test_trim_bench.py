@@ -176,7 +176,7 @@ def test_the_project_template_has_what_the_bench_alters():
     guard = next(line for line in lines if line.split()[0] == "VBRK")
     assert guard.split()[3:] == ["pulse(0", "0", "2.555u", "4.945u", "45n", "5n", "5u)"]
     control = text[text.index(".control"):text.index(".endc")]
-    assert "set xtrtol=7" in control and "tran" not in control.replace("xtrtol", "")
+    assert "set xtrtol=10" in control and "tran" not in control.replace("xtrtol", "")
     assert all(f"v(t{bit})" in control for bit in range(5)) and "v(vref)" in control and "v(vdd)" in control
     toml = (ROOT / "benches" / "long.toml").read_text()
     assert "python3 -m meitra.trim_bench benches/trim_live.sp docs/records/trim_steps_tt.csv" in toml
