@@ -595,17 +595,102 @@ change over temperature at fast is a TC term.
   the record trim_steps cost ~40 CPU-s a code: it takes the rail's level from an operating point and drives pulses
   of that height; at slow, 1.08 V that operating point fell to VCK = 0.09 V without a nodeset.
 
-### Attempt 3 (prototype only): cascodes on the input pair's drains
-- The line left after attempt 2 is the OTA's offset following VDD (above). A scratch copy of the loop bench with NMOS
-  cascodes (W 1 L 1, gates on a 0.836 V source standing for VCK) between the pair's drains and the loads: V(B) - V(A)
-  0.39 / 0.33 / 0.35 mV at 1.08 / 1.2 / 1.32 V at the slow process (attempt 2: 3.81 / 3.43 / 2.98 mV), so ~0.2 mV of V_ref
-  over the range instead of ~2.7, and the systematic offset itself ten times smaller (also a TC and corner-spread term).
-- Not in the cells: with the sweep started at 1 uHz (the first stage's output pole moves to ~mHz with the cascodes), the
-  deck gives 77.6 deg at 767 Hz and 101 dB at slow, 1.08 V, but at slow, 1.32 V the return ratio sits at -180 deg at
-  1 uHz: a positive loop at DC (at 1 mHz it read -139 deg). Some path inside the OTA (the sink biased from X, the tail
-  from the bias copy) outweighs the main loop once the first stage's gain is this high; it must be found and the loop
-  shown stable at every corner and supply before the line runs. The pair sits in the drawn core, so the cascodes
-  belong to cells/ota (new pins for the pair's drains, the top and the loop bench rewired).
+### Attempt 3: cascodes on the input pair's drains (the third recorded attempt of the line row; branch line-3, commit a965c84, not in these cells)
+- Built (cells/ota.spice, cells/meitra.spice, benches/loop.sp): NMOS cascodes MK1, MK2 (W 1 L 1)
+  in the OTA between the pair's drains (the core's ports D1 and D2, nets P1 and P2 in the top, 5 fF of route each) and
+  the load (D1, now inside the OTA) and the first stage's output X. Their gate is NB: the core's bias copy (MBI, I/5)
+  now passes through MF, a PMOS source follower (W 2 L 4, body on its source, gate on TAIL), on its way to the NMOS
+  bias diode (NBD), so NB sits one V_SG(~7 nA) above TAIL and the pair keeps V_DS = V_SG(MF) - V_GS(MK) ~0.13 V at
+  every corner. No new current, nothing new on VGP; the core's devices and ports are unchanged (comments only), so the
+  drawing stays and `signoff run signoff/core.toml` passes (DRC, LVS, pex, its rows and planted fault; build/core_signoff).
+- The positive loop at DC of the prototype was the loop bench, not the amplifier. Knock-outs in scratch copies of the
+  slow, 1.32 V deck (prototype, gate on a 0.836 V source): the tail's gate on a fixed source, the sink's MC gate on a
+  fixed source, the kick switch removed: T still -180 deg at 1 uHz; the start-up's reference stack (gates on X) on a
+  fixed source, or the sense copy's gate (on VGP) on a fixed source: T +0 deg at 1 uHz, 1.2e5 to 1.7e5. Cause: the
+  start-up block took X on the OTA's side and VGP on the far side (vgp), so X -> reference stack -> sense node XS ->
+  the sense copy's gate current -> vgp was a second path across the break. Its transadmittance is only ~2 pS, but vgp's
+  own DC admittance is gate leakage alone, so once the cascodes made X swing ten times further per injected current,
+  that path carried the current-injection run at DC (i_y = -6.9e-6 of the 1 A injected) and set T's sign below ~1 mHz.
+  The circuit's own closed loop was stable (T = -A/(1 - s/p): one open-loop right-half-plane pole, one
+  counter-clockwise encirclement), but the bench measured another loop than the one it names. Fix: the start-up's VGP
+  pin on vo, so the start-up is wholly on the OTA's side and every path from that side to the far side runs through vo.
+  The first cut's OTA on the changed bench: PM 77.35 / 76.33 / 72.66 deg at slow / tt / fast (77.36 / 76.34 / 72.68
+  before), DC gain 80.1 / 81.4 / 76.1 dB (81.0 / 83.7 / 80.1: the path had added to T_i).
+- The bench's operating point at the other supply end: with --at vdd off the corner's own, the nodesets keyed on vdd
+  picked the wrong corner, and with the right key (new parameter cn) tt at 1.08 V still failed over to a transient
+  operating point (B at 0.11 V, op_ok 0). Traced with a DC continuation from 1.2 V (scratch): the start-up's reference
+  diode nd was 6 mV off its nodeset; nd now has its slope over the supply (0.05 V/V), the nodes that follow the supply
+  are set relative to VDD, and every corner converges at 1.08, 1.2 and 1.32 V.
+- Cascode gate (loop bench, gate on a swept source, scratch): at slow, 1.08 V the window is 0.75 to 0.85 V (at 0.7 V the
+  pair leaves saturation and T falls below 1; at 0.9 V the cascode on X does, V(B) - V(A) 1.13 mV); tt and fast at 1.08 V
+  0.7 to 0.85 V. The clamp of attempt 2's clock rail (NMOS over npn) spreads 0.56 to 0.89 V over the corners; the
+  follower gives NB 0.821 / 0.786 / 0.711 V (slow / tt / fast), equal at 1.08 and 1.32 V within 1 mV. MF at W 2 L 2.4:
+  NB 15 mV lower, offsets within 0.02 mV of these; W 2 L 4 kept (smaller change over the supply at slow).
+- Loop (signoff sim, extracted core, `--at vdd=1.08,1.32 --at cn=...`), V(B) - V(A) / PM / f_u / DC gain:
+  | corner | 1.08 V | 1.32 V | first cut's OTA, 1.08 / 1.32 V |
+  |---|---|---|---|
+  | slow | 0.353 mV, 77.7 deg, 747 Hz, 96.4 dB | 0.354 mV, 82.2 deg, 768 Hz, 100.9 dB | 3.86 / 2.98 mV |
+  | tt | 0.478 mV, 75.0 deg, 877 Hz, 90.5 dB | 0.519 mV, 78.3 deg, 893 Hz, 92.6 dB | 3.13 / 2.19 mV |
+  | fast | 0.913 mV, 70.8 deg, 1001 Hz, 78.7 dB | 1.059 mV, 73.2 deg, 1015 Hz, 79.0 dB | 2.47 / 2.00 mV |
+  At the corners' own supplies (the row): PM 76.87 / 77.72 / 73.21 deg at tt / slow / fast, 92.4 / 96.4 / 79.0 dB. T's
+  phase at 1 uHz is 0.00 deg at all six points, nowhere below -90 deg under 1 Hz. The change of the offset over the
+  supply falls from 0.88 / 0.93 / 0.46 mV to 0.001 / 0.04 / 0.15 mV. What is left at fast (~1 mV, +0.15 over the range)
+  is mostly gate current into X: with the start-up's reference stack (12 x W 0.5 L 5, 30 um^2 of gate on X) on VDD in a
+  scratch copy the offset was 0.37 / 0.41 mV; the kick switch's leakage moved it by 4 uV.
+- Steady at tt (signoff sim, build/steady3_tt): V_ref 494.26 mV (502.20 with the first cut's OTA: the ~2.6 mV offset was
+  ~8 mV of V_ref), ripple 0.78 mV, idd 167.4 nA (169.5), VGP ripple 0.26 mV, 129.6 points a period; slow 505.62 mV
+  (520.77), 0.44 mV, 144.8 nA; fast 496.60 mV (500.00), 1.54 mV, 226.2 nA (227.2, not judged at fast); all ran through.
+  The planted fault miller_cap_missing (patch regenerated for the new lines) still fails the loop: -111 deg at tt.
+  Not rerun on these cells: supply_step, wake, tempco, trim and the records vgp_quiet and wake_analog (rewired only).
+- Line (signoff sim, extracted core; period means of the last 25 periods of each 1.8 ms plateau, settled within 0.09 mV
+  per 125 us):
+  | corner | 1.08 V | 1.2 V | 1.32 V | line | first cut's OTA |
+  |---|---|---|---|---|---|
+  | slow (build/line3_slow) | 505.60 | 496.80 | 494.72 mV | 9.08 %/V | ~13.4 %/V (extrapolated), no figure in CI (stop) |
+  | tt (build/line3_tt) | 498.25 | 494.31 | 493.78 mV | 3.76 %/V | 7.32 %/V (CI of 737c3b9) |
+  | fast (build/line3_fast) | 493.83 | 493.52 | 496.63 mV | 2.62 %/V | 1.73 %/V (CI of 737c3b9) |
+  Missed at every corner; all three ran through. The offset's share is gone (slow's ~2.7 mV of V_ref is now ~0.005 mV),
+  and what is left is the first cut's ladder and clock, which attempt 2 had removed and which are not in this tree:
+  R18 (the ladder's shorting switches on VH, R_on following VDD - VH: 4.6 / 9.8 / 3.1 mV over the range at code 16,
+  record trim_steps of the first cut) and R21 (~1 mV). At fast the first cut's offset fell with the supply (~1.5 mV of
+  V_ref) against the ladder's rise, so removing it made fast worse (1.73 -> 2.62 %/V).
+- Attempt 3 with attempt 2's ladder and clock rail (a scratch tree; not in the cells): attempt 3's cells
+  with cells/ckrail, clkdrv, net_ref and trim_ladder of commit b36e116, the top's `XCR VGP VCK VDD VSS ckrail` and
+  clkdrv's VCK pin (15 fF on VCK), ckrail in signoff/meitra.toml's cells, and the steady bench's replica driver on a
+  replica rail (as in b36e116). signoff sim, extracted core; all ran through:
+  | corner | 1.08 V | 1.2 V | 1.32 V | line |
+  |---|---|---|---|---|
+  | slow | 493.41 | 493.49 | 493.65 mV | 0.21 %/V (the 1.2 and 1.32 V plateaus still falling ~0.1 mV per 125 us) |
+  | tt | 493.75 | 493.96 | 494.21 mV | 0.39 %/V |
+  | fast | 506.05 | 506.64 | 507.21 mV | 0.96 %/V |
+  Met at every corner, fast with 4 % to spare. Steady: tt 493.87 mV, ripple 0.73 mV, 173.1 nA (clock driver and rail
+  replica 34.4 nA), VGP 0.18 mV, 134.6 points a period; slow 493.59 mV, 0.43 mV, 152.9 nA: its operating point at t = 0,
+  which stopped attempt 2's steady at slow, passed in this one run. Not landed here: attempt 2's records (trim_steps and
+  the tester's step tables, boost_leak, unit_g and the loop bench's unit conductances with VCK-high pulses) belong with
+  those cells, and its stops (three of five line runs) were a reason to take it back; five whole-macro runs of the
+  combination ran through, a small sample (R14).
+- Left after both: fast's +1.2 mV over the range (the loop bench puts ~0.5 mV of it on the offset's +0.15 mV, the gate
+  current of the start-up's reference stack on X); the stops (R14); R10 and R20 as attempt 2 left them.
+
+### Attempts 2 and 3 together in the cells: line met, but no start with EN after the supply (not landed)
+- Built (branch line-23, commit 99004dc and merge 18aae64): attempt 3's cascoded OTA (branch line-3) with attempt 2's
+  cells of commit b36e116 (cells/ckrail, the clock driver's switch outputs on VCK, the trim ladder below R_ref's switch)
+  and their records (trim_steps and the tester's step tables, boost_leak, unit_g, unit_g_supply, the loop bench's unit
+  conductances); the clkdrv record was not remade (its thresholds are VDD's, the outputs now swing to VCK).
+- Run: `.ci/run` on a clean clone of line-23 (trapezoidal integration at xtrtol 10, extracted core): SIGNOFF PASS core,
+  SIGNOFF OPEN meitra, 1964 s wall, 183 CPU-minutes. Line met at every corner: 0.38 / 0.22 / 0.99 %/V at tt / slow /
+  fast (493.77 / 493.97 / 494.22, 493.39 / 493.50 / 493.65, 506.09 / 506.65 / 507.30 mV at 1.08 / 1.2 / 1.32 V);
+  steady 493.88 / 493.58 / 506.84 mV, ripple 0.73 / 0.43 / 1.37 mV, idd 173.2 nA at tt (met); supply_step ring count
+  1 / 1 / 1; loop and both planted faults as on the present cells.
+- Symptom: wake with EN rising 1.5 ms after the supply gave no start at tt and slow (the final V_ref -42 and -177 mV,
+  both ramps) and at fast no settled value (period means still 1.2 to 1.7 % off in the run's last 0.5 ms); with EN
+  rising with the supply it woke (tt 1.13 / 1.23 ms, pre_err +5.1 % with the 1 ms ramp; fast 0.64 / 1.26 ms; slow
+  1.475 ms with the 10 us ramp, the 1 ms ramp void by the co-simulation's time reversal as on the present cells).
+- Cause (not traced; a reading of the cells): the rail VCK is fed only by three mirror units on VGP, which the
+  start-up parks at VDD while EN is low, so VCK has no source for the 1.5 ms before EN; after EN's rise the unit
+  switches are driven from a rail that is not up, and nothing in ckrail or the start-up sets it.
+- Decision: not landed; the line row stays pending with these figures. Next: a start for VCK independent of the core's
+  current (or CORE_OK held low until VCK is up), then the same CI run. Branch line-23 keeps the tree.
 
 ## Step 2, part C: the drawn core (first cut)
 
