@@ -7,7 +7,7 @@ each 5 us clock period and held by cap_cmim capacitors), so that tens of megohms
 every network shares one clock phase, so V_ref depends on resistor ratios and the duty cancels.
 The requirements are in the specification (`../shared/specification.md`, rows in
 `signoff/meitra.limits.toml`); this is step 2 of 3 under way: the first cut with the review's repairs so far (a quiet
-VGP, the stops made rarer by estimated wire loads (their remaining cause traced, not cured), a clock driver of two stages, the fast start, the tolerances from a
+VGP, the stops at clock edges cured (ngspice's pulse source lost its breakpoints; a guard source in every bench), a clock driver of two stages, the fast start, the tolerances from a
 recorded comparison) and the core drawn, its extraction in the whole-circuit benches.
 
 ```
@@ -29,7 +29,7 @@ pair, the OTA's bias copy; drawn by `scripts/draw_core.py`), `ota`, `dcr_unit` (
 
 ## Results
 
-Figures from the CI run of commit 737c3b9 (`.ci/run` on a clean clone: `signoff run signoff/meitra.toml`, tables in
+Figures from the CI run of commit 4969fcb (`.ci/run` on a clean clone: `signoff run signoff/meitra.toml`, tables in
 `build/signoff/meitra/spec/`) unless the row names another run. They are simulations with the kit's models of the
 **drawn core's extraction** (capacitance only; signoff/meitra.toml's [[cell]] core: build/extracted/core.spice) and the
 other blocks' schematics; signoff's own tables call that netlist schematic, since the other blocks are. The
@@ -37,26 +37,28 @@ whole-circuit benches run the sequencer as its RTL in Icarus (see `benches/seq_c
 
 | Row | Limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 70 C) | State |
 |---|---|---|---|---|---|
-| vref_typ: V_ref at code 16 | 485 to 515 mV | 502.20 mV | (520.77 mV, not judged) | (500.00 mV, not judged) | met |
-| vref_trimmable | 460 to 540 mV | 502.20 mV | 520.77 mV | 500.00 mV | met |
-| ripple | <= 5 mV pp | 0.79 mV | 0.46 mV | 1.55 mV | met |
-| supply_current | <= 220 nA | 169.5 nA (clock driver 20.4 nA: record clkdrv, idd_ready_na) | (147.8 nA) | (227.2 nA, not judged) | met |
+| vref_typ: V_ref at code 16 | 485 to 515 mV | 502.20 mV | (520.80 mV, not judged) | (500.07 mV, not judged) | met |
+| vref_trimmable | 460 to 540 mV | 502.20 mV | 520.80 mV | 500.07 mV | met |
+| ripple | <= 5 mV pp | 0.79 mV | 0.46 mV | 1.56 mV | met |
+| supply_current | <= 220 nA | 169.4 nA (clock driver 20.4 nA: record clkdrv, idd_ready_na) | (148.0 nA) | (227.5 nA, not judged) | met |
 | phase_margin | >= 50 deg | 76.3 deg | 77.4 deg | 72.7 deg | met |
-| supply_step: ring count | <= 2 | 0 | 0 | 1 | met (signoff sim of commit 851e1c0, trap xtrtol 10: 0 / 0 / 1; in that CI run slow stopped at 4.6425 ms, gear xtrtol 7) |
-| line (settled 1.8 ms plateaus) | <= 1 %/V | 7.32 %/V (508.75 / 502.25 / 499.91 mV at 1.08 / 1.2 / 1.32 V) | no figure: stopped at 2.4225 ms (R14) | 1.73 %/V | open (missed) |
+| supply_step: ring count | <= 2 | 0 | 0 | 1 | met |
+| line (settled 1.8 ms plateaus) | <= 1 %/V | 7.32 %/V | 13.40 %/V | 1.77 %/V | open (missed; attempts 2 and 3 together meet it but do not start with EN after the supply: signoff/pending) |
+| wake (in CI) | <= 3 ms | 0.86 / 1.285 / 1.37 / 1.365 ms (1 ms ramp; 10 us; 10 us, EN at 1.5 ms; 1 ms, EN at 1.5 ms) | void (co-simulation's time reversal) / 1.37 / 1.565 / 1.56 ms | 0.855 / 1.26 / 1.31 / 1.31 ms | open (one run void) |
 | VGP ripple (review R12, target <= 2 mV) | | 0.27 mV | 0.10 mV | 0.75 mV | |
-| points a period (R14, target <= 80; cost record, trap xtrtol 10, after that CI run) | | 93 (97 CPU-s per simulated ms) | 90 (94) | 90 (101) | |
-| wake (benches/long.toml, not in CI) | <= 3 ms | 0.855 / 1.28 / 1.37 / 1.36 ms (1 ms ramp; 10 us; 10 us, EN at 1.5 ms; 1 ms, EN at 1.5 ms) | 1.365 ms (10 us); 1 ms ramp stopped (R14) | not run | open |
-| tc (tempco, benches/long.toml, not in CI) | <= 100 ppm/C | 29.5 ppm/C at code 16 | no figure: 4 of 8 runs stopped (R14) | 30.9 ppm/C at code 17 | open |
+| points a period (R14, target <= 80; cost record, trap xtrtol 10) | | 93 (97 CPU-s per simulated ms) | 90 (94) | 90 (101) | |
+| tc (tempco, benches/long.toml, not in CI) | <= 100 ppm/C | 29.5 ppm/C at code 16 | 35.0 ppm/C at code 13 | 30.9 ppm/C at code 17 | open (met where run; not in CI) |
 | trimmed (trim, benches/long.toml, not in CI) | <= 2.5 mV | 8.74 mV without mismatch (the line); 3 samples: 3.49 / 7.32 mV, one stopped (R14) | | | open |
 | model_agreement, noise, spread, logic rows | | not built yet (step 3) | | | open |
 
-The wake, tc and trimmed figures are single `signoff sim` runs of benches/long.toml of 2026-12-25: wake on the schematic
-core (cells of 1c49e5c), tempco and trim on the extracted core (trim: one live run a part, meitra/trim_bench.py, whose
-figures here are of this tree; design notes, "The trim bench: one live run a part"). The supply current leaves out the sequencer's own
-current, since its RTL stands in for it: the standard-cell sequencer's leakage after READY, simulated on its own, is
-9.2 nA at tt (docs/design-notes.md). The stops (R14) are traced, not cured: a CLK edge skipped by ngspice's step
-control, a Newton run-away to NaN in the kit's Verilog-A models, the NaN kept at every smaller step (design notes).
+The tc and trimmed figures are single `signoff sim` runs of benches/long.toml of 2026-12-25 on the extracted core (tc at
+tt and fast before the CLK breakpoint guard, slow with it, all on gear at xtrtol 7; trim: one live run a part,
+meitra/trim_bench.py; design notes, "The trim bench: one live run a part"). The supply current leaves out the
+sequencer's own current, since its RTL stands in for it: the standard-cell sequencer's leakage after READY, simulated on
+its own, is 9.2 nA at tt (docs/design-notes.md). The stops at clock edges (R14) came from ngspice's pulse source, which
+can lose the breakpoint of a rise's end, so that a step ran over the whole edge (record docs/records/clk_breakpoints.txt);
+every bench carries a guard source whose corners fall on CLK's. Still seen: a stop of another kind in one mismatch
+sample of the trim bench, and the co-simulated sequencer's "time reversal" in wake at slow with the 1 ms ramp (pending).
 
 The core is drawn (`docs/core_layout.png`): `make core-layout` builds build/gds/core.gds from
 `scripts/draw_core.py` on the kit's PCells (the npn array, the PMOS mirror column with the OTA's bias copy and a drawn
