@@ -25,7 +25,7 @@ means a record bench under `benches/records/` whose table is made by `make recor
 | R15 | The wake post read `v(boost)`, the deck wrote `v(xdut.boost)` | meitra.meas.wake reads the deck's own column; tests/test_meas.py; the wake bench run end to end at tt at all four conditions and at slow (10 us ramp) on the present cells (pending row wake) | post fixed and tested; wake in CI since this step (signoff/meitra.toml): in the clean-clone CI run of 4969fcb 11 of its 12 runs met (0.855 to 1.565 ms), the slow 1 ms-ramp run void by the co-simulated sequencer's time reversal (signoff/pending) |
 | R16 | Loop bench's networks at R/duty, not the unit's averaged conductance | benches/loop.sp takes mavg from the unit record at each corner; prints idd_op_na (analog current) beside the transient's (record `vgp_quiet`: within 1.2 % at every corner) | in CI (row phase_margin); the loop's systematic offset V(A) - V(B) (vab_mv, 0.7 to 1.8 mV) and its share of the corner spread and TC: design notes (~29 ppm/C at the slow process) |
 | R17 | The sequencer's leakage after READY | power-down of the logic after READY (step 3) | not built yet (step 3) |
-| R18 | Trim switches' R_on follows VDD - VH | record `trim_steps` (32 codes at 1.08, 1.2, 1.32 V, each corner); row line | attempt 2 (commit b36e116, taken back: steady at slow gave no figure and line runs stopped on it; design notes): the ladder below R_ref's switch and the switches' clock on the VDD-independent rail VCK (cells/ckrail): R_ref adds 0.19 / 0.15 mV at code 16 over the range at tt / fast (slow's 1.32 V runs void); line 2.37 / 1.03 %/V at slow / fast, tt stopped; steps 2.90 / 3.18 / 2.80 mV (R10 at tt only) |
+| R18 | Trim switches' R_on follows VDD - VH | record `trim_steps` (32 codes at 1.08, 1.2, 1.32 V, each corner); row line | attempt 2 (commit b36e116, taken back: steady at slow gave no figure and line runs stopped on it; design notes): the ladder below R_ref's switch and the switches' clock on the VDD-independent rail VCK (cells/ckrail): R_ref adds 0.19 / 0.15 mV at code 16 over the range at tt / fast (slow's 1.32 V runs void); line 2.37 / 1.03 %/V at slow / fast, tt stopped; steps 2.90 / 3.18 / 2.80 mV (R10 at tt only); line attempts 3 (branch line-3) and 2 with 3 (branch line-23: line met in CI, 0.38 / 0.22 / 0.99 %/V, but no start with EN after the supply) recorded in the design notes, not landed |
 | R19 | Step ~2.3 mV, reach too narrow | record `trim_steps`; the tester's tables `docs/records/trim_steps_<corner>.csv` (scripts/trim_table.py); row trimmed | record taken: mean step 2.29 mV at tt, 1.2 V, steps 1.4 to 6.0 mV (first cut's ladder); open |
 | R20 | Idle boost paths leak into VH; boosted ratio off | record `boost_leak` (idle leakage at each corner, kb, precharge error at codes 0, 16, 31); record `wake_analog`; row wake | the boost mirror is now six core units behind a source cut (kb = 3.000 at tt, design notes, R13); the `boost_leak` record is still from the first cut's path (idle leakage 100 pA at fast, kb 2.44 to 2.81) and not regenerated; the rebuilt strips' idle cut of 7f1830f is not in the tree; open |
-| R21 | The unit's fixed charge follows the supply | record `make unit-supply` (docs/records/unit_g_supply.txt: the unit record at 1.08, 1.2, 1.32 V at each corner); row line | attempt 2 (commit b36e116, taken back; design notes): with the clock on VCK the spread no longer follows the supply (tt 2.19 / 2.17 % at 1.08 / 1.2 V) but is larger (2.2 / 2.4 / 4.1 % at tt / slow / fast): open for TC |
+| R21 | The unit's fixed charge follows the supply | record `make unit-supply` (docs/records/unit_g_supply.txt: the unit record at 1.08, 1.2, 1.32 V at each corner); row line | attempt 2 (commit b36e116, taken back; design notes): with the clock on VCK the spread no longer follows the supply (tt 2.19 / 2.17 % at 1.08 / 1.2 V) but is larger (2.2 / 2.4 / 4.1 % at tt / slow / fast): open for TC; line attempts 3 (branch line-3) and 2 with 3 (branch line-23: line met in CI, 0.38 / 0.22 / 0.99 %/V, but no start with EN after the supply) recorded in the design notes, not landed |
