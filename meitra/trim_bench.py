@@ -177,9 +177,8 @@ def ngspice_command():
     return command
 
 
-def make_runner(template_path):
-    """(template, header, netlist, run): `run(name, text)` writes $SIGNOFF_DIR/<name>.sp, runs it by ngspice there,
-    keeps its output as <name>.log and returns the printed vref_mv; the template with the project's files inlined."""
+def _run_inputs(template_path):
+    """(header, netlist, folder, template): the files signoff names in the environment and the template's text."""
     header = _environment_file("SIGNOFF_HEADER")
     netlist = _environment_file("SIGNOFF_NETLIST")
     folder = _environment_file("SIGNOFF_DIR")
@@ -189,6 +188,13 @@ def make_runner(template_path):
         template = Path(template_path).read_text()
     except OSError as error:
         raise TesterError(f"cannot read the template {template_path}: {error.strerror or error}") from None
+    return header, netlist, folder, template
+
+
+def make_runner(template_path):
+    """(template, header, netlist, run): `run(name, text)` writes $SIGNOFF_DIR/<name>.sp, runs it by ngspice there,
+    keeps its output as <name>.log and returns the printed vref_mv; the template with the project's files inlined."""
+    header, netlist, folder, template = _run_inputs(template_path)
     template = with_project_files(template, folder=folder)
     command = ngspice_command()
     try:
@@ -285,15 +291,7 @@ class LiveTrim:
 def run_live(template_path, table):
     """The tester procedure on one live run of the template (see the module's description): (TrimResult, LiveTrim,
     CPU s of ngspice)."""
-    header = _environment_file("SIGNOFF_HEADER")
-    netlist = _environment_file("SIGNOFF_NETLIST")
-    folder = _environment_file("SIGNOFF_DIR")
-    if not folder.is_dir():
-        raise TesterError(f"SIGNOFF_DIR {folder} is not a folder")
-    try:
-        template = Path(template_path).read_text()
-    except OSError as error:
-        raise TesterError(f"cannot read the template {template_path}: {error.strerror or error}") from None
+    header, netlist, folder, template = _run_inputs(template_path)
     (folder / "live.sp").write_text(deck_text(with_project_files(template, folder=folder), header, netlist, TRIM_CODE, TRIM_VDD))
     try:
         timeout = float(os.environ.get("MEITRA_NGSPICE_TIMEOUT", "3600"))
