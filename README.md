@@ -29,7 +29,7 @@ pair, the OTA's bias copy; drawn by `scripts/draw_core.py`), `ota`, `dcr_unit` (
 
 ## Results
 
-Figures from the CI run of commit 4969fcb (`.ci/run` on a clean clone: `signoff run signoff/meitra.toml`, tables in
+Figures from the CI runs of commits 4969fcb and e32a43b (the same figures in both; `.ci/run` on a clean clone: `signoff run signoff/meitra.toml`, tables in
 `build/signoff/meitra/spec/`) unless the row names another run. They are simulations with the kit's models of the
 **drawn core's extraction** (capacitance only; signoff/meitra.toml's [[cell]] core: build/extracted/core.spice) and the
 other blocks' schematics; signoff's own tables call that netlist schematic, since the other blocks are. The
@@ -90,7 +90,7 @@ The tests (the measurement and tester code's unit tests, then the whole sign-off
 `make test` runs the unit tests, the own layout checks of the drawn core (`make core-rules`), then
 `signoff run signoff/core.toml` (the drawn core: DRC, LVS, extraction, its row and its planted layout fault) and
 `signoff run signoff/meitra.toml` (the macro; its verdict is the last line). `.ci/run` (what CI runs) installs the
-Python packages, prints `signoff/pending` and runs `make test`, and prints its wall and CPU time. On a clean clone with 8 cores, commit 737c3b9's `make test` ended `SIGNOFF PASS core` and `SIGNOFF OPEN meitra` in 1709 s of wall time and 110 CPU-minutes (6568 s user + 44 s system; line and supply_step at slow stopped there, both pending rows); the budget is 30 minutes on 8 cores and 200 CPU-minutes.
+Python packages, prints `signoff/pending` and runs `make test`, and prints its wall and CPU time. On a clean clone with 8 cores, commit e32a43b's `make test` ended `SIGNOFF PASS core` and `SIGNOFF OPEN meitra` in 2193 s of wall time and 203 CPU-minutes (12105 s user + 79 s system), with wake's 12 runs in the sign-off (the same benches on commit 4969fcb: 1797 s, 171 CPU-minutes); the budget is 30 minutes on 8 cores and 200 CPU-minutes, so this run is over both (signoff/pending, repairs_open).
 
 `make records` remakes the record tables in `docs/records/` (VBE(T), the unit's conductance, the
 clock driver, the trim step table with the tester's step tables, the boost path, VGP's ripple);
