@@ -56,7 +56,7 @@ TRIM_VDD = 1.2
 TRIM_CODE = tester.MID_CODE
 TARGET_MV = 500.0
 
-WAKE = 2.7e-3      # s: the first reading's window ends here, as the steady bench's (READY at ~2.1 ms)
+WAKE = 2.7e-3      # s: the first reading's window ends here, as the steady bench's (READY at ~1.5 ms)
 SETTLE = 1.8e-3    # s from a change to its reading's end: the line bench's plateau, six time constants of V_ref's
                    # return after a supply step at slow, nine at tt (design notes, "The line bench measured the
                    # settling after each step, not the line"): the 1.08 -> 1.32 V step's first ~60 mV come back
@@ -177,6 +177,14 @@ def ngspice_command():
     return command
 
 
+def ngspice_timeout(default):
+    """MEITRA_NGSPICE_TIMEOUT in seconds, or the caller's default when it is not set."""
+    try:
+        return float(os.environ.get("MEITRA_NGSPICE_TIMEOUT", str(default)))
+    except ValueError:
+        raise TesterError("MEITRA_NGSPICE_TIMEOUT is not a number") from None
+
+
 def _run_inputs(template_path):
     """(header, netlist, folder, template): the files signoff names in the environment and the template's text."""
     header = _environment_file("SIGNOFF_HEADER")
@@ -197,10 +205,7 @@ def make_runner(template_path):
     header, netlist, folder, template = _run_inputs(template_path)
     template = with_project_files(template, folder=folder)
     command = ngspice_command()
-    try:
-        timeout = float(os.environ.get("MEITRA_NGSPICE_TIMEOUT", "1800"))
-    except ValueError:
-        raise TesterError("MEITRA_NGSPICE_TIMEOUT is not a number") from None
+    timeout = ngspice_timeout(1800)
 
     def run(name, text):
         deck = folder / f"{name}.sp"
@@ -293,10 +298,7 @@ def run_live(template_path, table):
     CPU s of ngspice)."""
     header, netlist, folder, template = _run_inputs(template_path)
     (folder / "live.sp").write_text(deck_text(with_project_files(template, folder=folder), header, netlist, TRIM_CODE, TRIM_VDD))
-    try:
-        timeout = float(os.environ.get("MEITRA_NGSPICE_TIMEOUT", "3600"))
-    except ValueError:
-        raise TesterError("MEITRA_NGSPICE_TIMEOUT is not a number") from None
+    timeout = ngspice_timeout(3600)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with live.Session(ngspice_command(), folder, "live.sp", TRAN, timeout) as session:
         trim = LiveTrim(session)
