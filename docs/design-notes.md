@@ -692,6 +692,21 @@ change over temperature at fast is a TC term.
 - Decision: not landed; the line row stays pending with these figures. Next: a start for VCK independent of the core's
   current (or CORE_OK held low until VCK is up), then the same CI run. Branch line-23 keeps the tree.
 
+### wake in CI: the co-simulation's "time reversal", and the sign-off over its budget
+- Symptom 1: in the clean-clone CI runs of 4969fcb and e32a43b, wake at slow with the 1 ms ramp (EN with the supply)
+  gave no figure: ngspice "Error: time reversal (0.000612526694->0.0006125260792) in Icarus Shim VPI!" at 0.6125 ms, a
+  CLK rising edge during the ramp (VDD ~0.66 V), the same time in both runs; the same condition ran through by hand on
+  gear at xtrtol 7 (signoff sim of c3aeaf0, settle_ms 1.075), and in the CI run of line-23 it stopped at the same time.
+- Cause, as far as read: a time step was rejected after the co-simulated sequencer (XSPICE d_cosim in Icarus,
+  benches/seq_cosim.inc) had been advanced to its end; the Icarus shim cannot go back (seen once before with reltol
+  1e-3, entry "With any XSPICE element..."). Not traced further.
+- Fix: none yet; the row stands in signoff/pending. Leads: the sequencer at transistor level (seq_transistor_level),
+  or a co-simulation advanced only at accepted time points. A tolerance is not chosen to make it go away.
+- Symptom 2: with wake's 12 runs in the sign-off, .ci/run on a clean clone took 1797 s and 171 CPU-minutes (4969fcb)
+  and 2193 s and 203 CPU-minutes (e32a43b, the same benches and figures) against 30 minutes on 8 cores and 200
+  CPU-minutes. Cause: wake is ~57 simulated ms at ~95 CPU-s per simulated ms (~80 CPU-minutes). Fix: none yet
+  (signoff/pending, repairs_open): the cost per simulated ms toward its target of 60, or fewer simulated ms.
+
 ## Step 2, part C: the drawn core (first cut)
 
 `scripts/draw_core.py` (`make core-layout`) draws what `cells/core.spice` holds with the kit's PCells (npn13G2,
