@@ -3,9 +3,11 @@
 * Segments of 1, 2, 4, 8 and 16 LSB of rppd (W 0.5 um) in series from TOP to BOT; each is shorted by a static NMOS
 * driven by the inverse of its bit, so bit = 1 puts the segment in and V_ref rises with the code (code 16 nominal).
 * The ladder sits on VH, which C_H holds still, so its capacitance is not emptied each pulse (at the ground end it
-* added a third to R_ref's conductance). The shorting NMOS then have V_GS ~0.7 V: R_on ~0.2 kOhm (0.1 LSB) each.
-* LSB ~1.7 kOhm (3.15 um) = 0.6 % of R_ref at code 16 (506 + 54 um of rppd): ~2.9 mV a step at 500 mV. Lengths
-* include each segment's fixed head resistance (~140 Ohm); the step table over all codes is simulated (R10).
+* added a third to R_ref's conductance). The shorting NMOS then have V_GS = VDD - VH (~0.7 V at 1.2 V), so their
+* R_on follows the supply (design review R18). LSB 3.15 um of rppd against R_ref's 506 + 54 um at code 16. Lengths
+* include each segment's fixed head resistance (~140 Ohm); the step table over all codes is simulated (R10): record
+* trim_steps (benches/records/trim_steps.sp, schematic) gives a mean step of 2.29 mV and steps of 1.4 to 6.0 mV at tt
+* and 1.2 V, 0.48 to 11.9 mV at slow and 1.08 V (R19, open).
 .subckt trim_ladder TOP BOT T4 T3 T2 T1 T0 VDD VSS mavg=1
 XR0 TOP n1 VSS rppd w=0.5u l=3.15u m={mavg}
 XR1 n1 n2 VSS rppd w=0.5u l=6.6u m={mavg}

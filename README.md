@@ -1,9 +1,10 @@
 # MEITRA
 
 MEITRA is a trimmed 500 mV nanopower voltage reference hard macro on IHP SG13G2, for the always-on
-domain of a power-management chip: at most 220 nA, awake within 3 ms, with a 5-bit trim. It is a
-current-mode (Banba) bandgap whose large resistors are duty-cycled rppd strips (switched for 50 ns in
-each 5 us clock period and held by cap_cmim capacitors), so that tens of megohms fit in little area;
+domain of a power-management chip: at most 220 nA at typical (1.2 V, 27 C), awake within 3 ms at every
+corner without mismatch, with a 5-bit trim. It is a current-mode (Banba) bandgap whose large resistors are
+duty-cycled rppd strips (switched for 50 ns in each 5 us clock period and held by cap_cmim capacitors), so
+that tens of megohms fit in little area;
 every network shares one clock phase, so V_ref depends on resistor ratios and the duty cancels.
 The requirements are in the specification (`../shared/specification.md`, rows in
 `signoff/meitra.limits.toml`); this is step 2 of 3 under way: the first cut with the review's repairs so far (a quiet
@@ -44,7 +45,7 @@ whole-circuit benches run the sequencer as its RTL in Icarus (see `benches/seq_c
 | phase_margin | >= 50 deg | 76.3 deg | 77.4 deg | 72.7 deg | met |
 | supply_step: ring count | <= 2 | 0 | 0 | 1 | met |
 | line (settled 1.8 ms plateaus) | <= 1 %/V | 7.32 %/V | 13.40 %/V | 1.77 %/V | open (missed; attempts 2 and 3 together meet it but do not start with EN after the supply: signoff/pending) |
-| wake (in CI) | <= 3 ms | 0.86 / 1.285 / 1.37 / 1.365 ms (1 ms ramp; 10 us; 10 us, EN at 1.5 ms; 1 ms, EN at 1.5 ms) | void (co-simulation's time reversal) / 1.37 / 1.565 / 1.56 ms | 0.855 / 1.26 / 1.31 / 1.31 ms | open (one run void) |
+| wake (in CI) | <= 3 ms | 0.86 / 1.285 / 1.37 / 1.365 ms (1 ms ramp; 10 us; 10 us, EN at 1.5 ms; 1 ms, EN at 1.5 ms) | void (co-simulation's time reversal) / 1.37 / 1.565 / 1.56 ms | 0.855 / 1.26 / 1.31 / 1.31 ms | open (one run void; fails over mismatch at slow: signoff/pending) |
 | VGP ripple (review R12, target <= 2 mV) | | 0.27 mV | 0.10 mV | 0.75 mV | |
 | points a period (R14, target <= 80; cost record, trap xtrtol 10) | | 93 (97 CPU-s per simulated ms) | 90 (94) | 90 (101) | |
 | tc (tempco, benches/long.toml, not in CI) | <= 100 ppm/C | 29.5 ppm/C at code 16 | 35.0 ppm/C at code 13 | 30.9 ppm/C at code 17 | open (met where run; not in CI) |

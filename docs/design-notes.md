@@ -707,6 +707,20 @@ change over temperature at fast is a TC term.
   CPU-minutes. Cause: wake is ~57 simulated ms at ~95 CPU-s per simulated ms (~80 CPU-minutes). Fix: none yet
   (signoff/pending, repairs_open): the cost per simulated ms toward its target of 60, or fewer simulated ms.
 
+### The wake over mismatch fails at slow (review R6)
+- Symptom: a whole-macro run outside the project's benches (no bench or record of it is committed): extracted core,
+  slow corner, 10 us supply ramp with EN rising with the supply, code 16, VREF loaded by 2 pF and 10 pA, one mismatch
+  sample of the kit's statistics, judged as the specification measures wake. V_ref was not within 1 % of its final value
+  by 3 ms after the supply reached 1.08 V, and at BOOST's fall it was more than 10 % below it. Without mismatch the
+  wake row's conditions wake at every corner (row wake: 11 of 12 runs met in CI, the slow 1 ms-ramp run void there and
+  met by hand; signoff/pending).
+- Cause: the OTA's tail (cells/ota.spice, XMT) is one W 0.15 L 0.13 NMOS copying a diode of seven such devices in weak
+  inversion; its threshold mismatch moves its current exponentially, and the loop's slew (I_tail/C_M) and bandwidth
+  follow that current, so in a sample whose tail current lies far below nominal the core is still far from its current
+  when BOOST ends. The project's benches missed it: they run no whole-macro mismatch sample apart from the trim
+  bench's three parts (one of which returned slowly from a supply step, not traced: signoff/pending, trimmed).
+- Fix: none yet; signoff/pending (wake, records_more) keeps it open as failing.
+
 ## Step 2, part C: the drawn core (first cut)
 
 `scripts/draw_core.py` (`make core-layout`) draws what `cells/core.spice` holds with the kit's PCells (npn13G2,

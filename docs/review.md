@@ -13,7 +13,7 @@ means a record bench under `benches/records/` whose table is made by `make recor
 | R3 | Phase margin and supply steps: composite B/E2 pole, Miller capacitor, second pole | rows `phase_margin` (`benches/loop.sp`, .ac by double injection, every corner) and `supply_step` (`benches/supply_step.sp`, every corner) | in CI |
 | R4 | Fixed per-switch terms (leakage, charge) do not cancel | record `unit_g` (averaged conductance at 73 mV, 0.5 V, 0.58 V; tt/slow/fast); rows `tc`, `line` | record taken: 1.0 % at tt, 2.2 % at fast against the plan's 0.2 % (open, design notes); `line` in CI; `tc` pending |
 | R5 | Wake at slow: precharge too short, C_F and C_load left out of the slow pole | row `wake` (`benches/wake.sp`: settle_ms, pre_err_pct at BOOST's fall, ready_ms); a run at codes 0, 16 and 31 | `wake` bench in CI (12 runs; one void, signoff/pending); the code-0/16/31 run is not built yet |
-| R6 | Start-up: Banba's resistive false state; voltage sense cannot tell it apart | one R_CTAT at B only (no network at A); current-sensed CORE_OK with hysteresis; every whole-circuit bench starts from zero; row `wake` | steady, line, supply_step start from zero at every corner in CI; the mismatch wake run is not built yet (waits for mismatch runs, step 2) |
+| R6 | Start-up: Banba's resistive false state; voltage sense cannot tell it apart | one R_CTAT at B only (no network at A); current-sensed CORE_OK with hysteresis; every whole-circuit bench starts from zero; row `wake` | steady, line, supply_step start from zero at every corner in CI; wake over mismatch fails at slow: a sample with its OTA tail current far below nominal is not within 1 % by 3 ms and is released over 10 % low (no bench yet) |
 | R7 | EN off/on: CORE_OK from a held node, runt resets | CORE_OK from the core's current (EN low parks VGP and empties the sense node); the logic qualifies CORE_OK; record `en_cycle` (EN off 10 us, 100 us, 1 ms after READY; `make macro-records`, benches/records.toml) | record taken (docs/records/en_cycle.txt, `make macro-records` on commit ad07b97 with the CLK breakpoint guard, gear xtrtol 7, extracted core, tt): EN off 10 us, 100 us and 1 ms after READY: CORE_OK and READY fall (0 V), READY rises again 1.49 / 1.52 / 1.54 ms after EN's return, V_ref back within 0.001 / 0.004 / 0.005 mV of its value before; the logic's own bench is step 3 |
 | R8 | Idle boost paths leak into VH at ff, 70 C | boost paths cut at both ends (net_ref); row `tc` at fast; the model's leakage term | `tc` pending; the model is not built yet (step 3) |
 | R9 | CLK stuck high or low | one-shot in `clkdrv`: record `clkdrv` prints the pulse width with CLK held high (stuck_width_ns); record `stuck_clock` (CLK stopped high and low for 1 ms after READY, then running; `make macro-records`) | one-shot record taken; macro record taken (docs/records/stuck_clock.txt, `make macro-records`, same runs): with CLK stopped low or high for 1 ms after READY, V_ref rises to 718.7 / 718.8 mV (VH 217 mV up: the held charge leaks while no unit is refreshed) and READY stays high (1.2 V) throughout; 0.5 ms after the clock's return V_ref is still 29.0 / 28.8 mV low: V_ref and READY need CLK (a limit of use for the datasheet, step 3); no detection of a stopped clock in the design |
